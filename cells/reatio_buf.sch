@@ -17,25 +17,25 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 T {half the pull-up} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M3 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=inverted}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l11 lab=buffered}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l12 lab=vdd}
-T {taper about two} 460 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {taper about two and a half} 460 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l13 lab=buffered}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l14 lab=inverted}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l16 lab=vss}
 T {half the pull-up} 460 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=0.13u w=4.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l18 lab=buffered}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l19 lab=out}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l20 lab=vdd}
-T {drives a buf_8 input and its wire} 860 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M6 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives one count-domain clock net, about 45 fF of pins and wire} 860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M6 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l21 lab=out}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l22 lab=buffered}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l23 lab=vss}

@@ -29,13 +29,13 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=en}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
 T {as wide as its series partner} 60 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M5 l=0.13u w=3.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l18 lab=clk_b}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l19 lab=clk_gated}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l20 lab=vdd}
-T {drives eight clock gates of two flops} 860 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives sixteen clock gates of four flip-flops} 860 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M6 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 1 {name=l21 lab=clk_gated}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l22 lab=clk_b}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l23 lab=vss}

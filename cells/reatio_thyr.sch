@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l5 lab=foot}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=0.5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=1.0u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l10 lab=bias}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l11 lab=foot}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 340 130 0 1 {name=l25 lab=ylim}
 C {devices/lab_pin.sym} 300 160 0 0 {name=l26 lab=bias}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 340 160 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 40 0 0 {name=C1 model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 40 0 0 {name=C1 model=cap_cmim w=10.1e-6 l=10.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 10 0 1 {name=l29 lab=out}
 C {devices/lab_pin.sym} 480 70 0 1 {name=l30 lab=vss}
 C {devices/ipin.sym} -200 -40 0 0 {name=p1 lab=in}

@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 160 -130 0 1 {name=l14 lab=rmid}
 C {sg13g2_pr/rppd.sym} 160 -40 0 0 {name=R2 w=0.5e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 160 -70 0 1 {name=l15 lab=rmid}
 C {devices/lab_pin.sym} 160 -10 0 1 {name=l16 lab=bias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.5u w=1.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=1.0u w=1.25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l17 lab=bias}
 C {devices/lab_pin.sym} 280 60 0 0 {name=l18 lab=bias}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l19 lab=foot}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M5 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=M5 l=0.13u w=5.0u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l21 lab=foot}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l22 lab=en}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l23 lab=vss}

@@ -246,3 +246,68 @@ proc ringmeasure::per_count {step count_low count_high} {
     }
     return [expr {abs($step) / abs($count_high - $count_low)}]
 }
+
+# mean spacing of successive phases of a multiphase clock
+# Phases are lists of rising edges in their nominal order. Each full cycle runs
+# from an edge of the first phase through one edge of every other phase to the
+# next edge of the first. Returns the mean of each of the spacings as a fraction
+# of an ideal spacing, a quarter of the mean cycle for four phases.
+proc ringmeasure::phase_spacings {phases} {
+    set count [llength $phases]
+    if {$count < 2} {
+        error "fewer than two phases"
+    }
+    foreach edges $phases {
+        numbers edges $edges
+    }
+    set sums [lrepeat $count 0.0]
+    set cycles 0
+    set cycle_sum 0.0
+    set first [lindex $phases 0]
+    foreach start [lrange $first 0 end-1] next [lrange $first 1 end] {
+        set times [list $start]
+        set previous $start
+        foreach edges [lrange $phases 1 end] {
+            set found ""
+            foreach edge $edges {
+                if {$edge > $previous} {
+                    set found $edge
+                    break
+                }
+            }
+            if {$found eq "" || $found >= $next} {
+                set times {}
+                break
+            }
+            lappend times $found
+            set previous $found
+        }
+        if {$times eq {}} {
+            continue
+        }
+        lappend times $next
+        for {set index 0} {$index < $count} {incr index} {
+            lset sums $index [expr {[lindex $sums $index] + [lindex $times $index+1] - [lindex $times $index]}]
+        }
+        set cycle_sum [expr {$cycle_sum + $next - $start}]
+        incr cycles
+    }
+    if {$cycles < 2} {
+        error "fewer than two full cycles with every phase in order"
+    }
+    set ideal [expr {$cycle_sum / $cycles / $count}]
+    set result {}
+    foreach sum $sums {
+        lappend result [expr {$sum / $cycles / $ideal}]
+    }
+    return $result
+}
+
+# worst spacing error of a multiphase clock, in ideal spacings
+proc ringmeasure::phase_error {phases} {
+    set worst 0.0
+    foreach spacing [phase_spacings $phases] {
+        set worst [expr {max($worst, abs($spacing - 1.0))}]
+    }
+    return $worst
+}

@@ -162,4 +162,48 @@ test per-count-flat {a ratio that does not move fails} -body {
     ringmeasure::per_count 5.0 620.0 620.0
 } -returnCodes error -match glob -result {*does not move*}
 
+# four phases: cycle 4 ns, spacings 1.0, 1.1, 0.9 and 1.0 ns
+proc phase_edges {offset} {
+    set edges {}
+    for {set cycle 0} {$cycle < 5} {incr cycle} {
+        lappend edges [expr {1e-9 * (4 * $cycle + $offset)}]
+    }
+    return $edges
+}
+set skewed [list [phase_edges 0.0] [phase_edges 1.0] [phase_edges 2.1] [phase_edges 3.0]]
+
+test phase-spacings {known spacings come back as fractions of a quarter cycle} -body {
+    set result {}
+    foreach spacing [ringmeasure::phase_spacings $skewed] {
+        lappend result [format %.4f $spacing]
+    }
+    set result
+} -result {1.0000 1.1000 0.9000 1.0000}
+
+test phase-error {the worst spacing error is 0.1 of a quarter cycle} -body {
+    near [ringmeasure::phase_error $skewed] 0.1
+} -result 1
+
+test phase-error-order {the error is the same with the long spacing late} -body {
+    set late [list [phase_edges 0.0] [phase_edges 1.0] [phase_edges 1.9] [phase_edges 3.0]]
+    near [ringmeasure::phase_error $late] 0.1
+} -result 1
+
+test phase-error-even {evenly spaced phases give no error} -body {
+    set even [list [phase_edges 0.0] [phase_edges 1.0] [phase_edges 2.0] [phase_edges 3.0]]
+    expr {[ringmeasure::phase_error $even] < 1e-9}
+} -result 1
+
+test phase-swapped {swapped phases are out of order and fail} -body {
+    ringmeasure::phase_error [list [phase_edges 0.0] [phase_edges 2.0] [phase_edges 1.0] [phase_edges 3.0]]
+} -returnCodes error -match glob -result {*full cycles*}
+
+test phase-missing {a phase with no edges fails} -body {
+    ringmeasure::phase_error [list [phase_edges 0.0] {} [phase_edges 2.0] [phase_edges 3.0]]
+} -returnCodes error -match glob -result {*empty*}
+
+test phase-garbled {a non-number among the edges fails} -body {
+    ringmeasure::phase_error [list [phase_edges 0.0] {1e-9 x} [phase_edges 2.0] [phase_edges 3.0]]
+} -returnCodes error -match glob -result {*non-number*}
+
 cleanupTests

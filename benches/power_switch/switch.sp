@@ -2,6 +2,7 @@ Reatio power switch under the logic load
 
 .include netlist/prescaler.sp
 .include netlist/power_switch.sp
+.include benches/prescaler/domain_load.inc
 
 .param clock_mhz = 600
 
@@ -18,7 +19,8 @@ xgate ring_en en rail_good vdd 0 sg13g2_and2_1
 * prescaler from a clock through a kit buffer
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {0.5e-6/clock_mhz - 100p} {1e-6/clock_mhz})
 xclock clk clock_source vdd 0 sg13g2_buf_2
-xprescaler clk ring_en q1 q2 vdd 0 reatio_prescaler
+xprescaler clk ring_en q1 q2 q1b q2b vdd 0 reatio_prescaler
+xloads q1 q2 q1b q2b vdd 0 domain_clock_loads
 
 * logic load on vdd_sw, charging at all four q1 and q2 edges
 xroot1 root1 q1 vdd_sw 0 sg13g2_buf_8

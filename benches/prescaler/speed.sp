@@ -1,6 +1,7 @@
 Reatio prescaler over its clock range
 
 .include netlist/prescaler.sp
+.include benches/prescaler/domain_load.inc
 
 .param clock_mhz = 600
 
@@ -15,10 +16,10 @@ xen en en_source vdd 0 sg13g2_buf_1
 vclock clock_source 0 pulse(0 {vdd} 2n 100p 100p {0.5e-6/clock_mhz - 100p} {1e-6/clock_mhz})
 xclock clk clock_source vdd 0 sg13g2_buf_2
 
-* prescaler with its clock roots
-xdut clk en q1 q2 vdd_prescaler 0 reatio_prescaler
-xroot1 root1 q1 vdd 0 sg13g2_buf_8
-xroot2 root2 q2 vdd 0 sg13g2_buf_8
+* prescaler with the four domain clock nets
+vlogic logic 0 {vdd}
+xdut clk en q1 q2 q1b q2b vdd_prescaler 0 reatio_prescaler
+xloads q1 q2 q1b q2b logic 0 domain_clock_loads
 
 .option method=gear reltol=1e-4
 .save v(supply) v(clk) v(q1) v(q2) i(vprescaler)
@@ -52,7 +53,7 @@ foreach frequency 250 600 1000
     echo measurement failed at $frequency MHz
     quit 1
   end
-  let ratio = 4*clock_span/32/(q1_span/8)
+  let ratio = (q1_span/8)/(clock_span/32)
   let duty_pct = 100*q1_high/(q1_span/8)
   let q1_to_q2_periods = q1_to_q2/(clock_span/32)
   let supply_ua = 1e6*charge/q1_span

@@ -7,16 +7,18 @@ namespace eval ringsim {
     variable root $::ringsim_root
     variable en_time 1e-9
 
-    # load, maximum step, run length and typical period of each ring
+    # next stage, maximum step, run length and typical period of each ring
+    # The compared ring drives the prescaler's clock root, each reference the
+    # clock gate at the logic's input, both with the run from the core.
     # Each ring keeps its own step, checked by halving. A run lasts a number of the corner's
     # estimated periods, the typical period scaled by process, supply and temperature, and
     # is run again twice as long when that gives too few edges.
     variable rings {
-        cro  {load sg13g2_buf_2 step 5e-12 periods 12 period 1.7e-9 supply -1.3 temp 0.002
+        cro  {load {xload out load_supply load_out load_supply 0 reatio_clkroot} step 5e-12 periods 12 period 1.7e-9 supply -1.3 temp 0.002
               process {tt 1.0 ss 1.2 ff 0.85 sf 1.0 fs 1.0}}
-        rro1 {load sg13g2_buf_1 step 100e-12 periods 3.4 period 73e-9 supply -1.9 temp 0.002
+        rro1 {load {xload load_out out load_supply load_supply 0 sg13g2_lgcp_1} step 100e-12 periods 3.4 period 73e-9 supply -1.9 temp 0.002
               process {tt 1.0 ss 1.25 ff 0.85 sf 1.0 fs 1.0}}
-        rro2 {load sg13g2_buf_1 step 100e-12 periods 3.4 period 125e-9 supply -1.25 temp -0.0031
+        rro2 {load {xload load_out out load_supply load_supply 0 sg13g2_lgcp_1} step 100e-12 periods 3.4 period 175e-9 supply -1.25 temp -0.0031
               process {tt 1.0 ss 1.45 ff 0.7 sf 1.0 fs 1.0}}
     }
     variable fewest_rises 3
@@ -93,28 +95,82 @@ proc ringsim::write_deck {setup ring vdd temp tag {stretch 1.0}} {
     puts $channel ".param vdd=$vdd"
     close $channel
 
+    # enable the ring on its own, from the IP's en pin through the power switch
+    # and the always-on gate of the core, or inside the oscillator core with the
+    # other two rings parked
+    set enable "xenable en en_drive vdd 0 sg13g2_buf_1"
+    set ring_line "xring en out vdd 0 reatio_$ring"
+    set blocks [list $ring]
+    set path [expr {[dict exists $setup path] ? [dict get $setup path] : "ring"}]
+    if {$path eq "pin"} {
+        append enable \n [join {
+            "xswitch pin vdd vdd_sw rail_good 0 reatio_power_switch"
+            "xstop stop vdd 0 sg13g2_tielo"
+            "xstopb stop_b stop vdd 0 sg13g2_inv_1"
+            "xgate en pin rail_good stop_b vdd 0 sg13g2_and3_2"
+        } \n]
+        set enable [string map {"xenable en " "xenable pin "} $enable]
+        lappend blocks power_switch
+    } elseif {$path eq "osc"} {
+        append enable \n "xpark park vdd 0 sg13g2_tielo"
+        set pins {}
+        set outputs {}
+        foreach name {cro rro1 rro2} {
+            lappend pins [expr {$name eq $ring ? "en" : "park"}]
+            lappend outputs [expr {$name eq $ring ? "out" : "parked_$name"}]
+        }
+        set ring_line "xosc [join $pins] [join $outputs] vdd 0 reatio_osc"
+        foreach name {cro rro1 rro2} {
+            if {$name ne $ring} {
+                append ring_line \n [string map [list "xload " "xload_$name " " out " " parked_$name " "load_out" "parked_load_$name"] \
+                    [dict get $rings $name load]]
+            }
+        }
+        set blocks {cro rro1 rro2 osc}
+    } elseif {$path ne "ring"} {
+        error "unknown enable path $path"
+    }
+
+    # include the levels above the cells, unless the netlist holds them extracted
+    set includes {}
+    foreach block $blocks {
+        if {![defines [dict get $setup netlist] reatio_$block]} {
+            lappend includes ".include [file join $root netlist $block.sp]"
+        }
+    }
+    # The compared ring's next stage is the prescaler's clock root, which a
+    # configuration of the oscillator core alone does not list.
+    if {$ring eq "cro" || $path eq "osc"} {
+        if {![defines [dict get $setup netlist] reatio_clkroot]} {
+            lappend includes ".include [file join $root build cells reatio_clkroot.spice]"
+        }
+    }
+    set includes [join $includes \n]
+
     set deck [string map [list @RING@ $ring @NETLIST@ [dict get $setup netlist] \
         @KIT@ [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
-        @BLOCK@ [file join $root netlist $ring.sp] @LOAD@ [dict get $settings load] \
+        @LOAD@ [dict get $settings load] @RINGLINE@ $ring_line \
+        @ENABLE@ $enable @INCLUDES@ $includes \
         @EN@ $en_time @STEP@ $step @STOP@ $stop] {Reatio ring bench @RING@
 
 .include corner.spice
 .include @NETLIST@
 .include @KIT@
-.include @BLOCK@
+@INCLUDES@
 
-* supply through 1 ohm, load buffer on its own source
+* supply through 1 ohm, next stage on its own source
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vload load_supply 0 {vdd}
 
 * enable through a kit buffer
 ven en_drive 0 pwl(0 0 @EN@ 0 {@EN@ + 100p} {vdd})
-xenable en en_drive vdd 0 sg13g2_buf_1
+@ENABLE@
 
 * ring and the input it drives
-xring en out vdd 0 reatio_@RING@
-xload load out load_supply 0 @LOAD@
+@RINGLINE@
+@LOAD@
+crun out 0 2f
 
 .option method=gear reltol=1e-4
 .control
@@ -131,6 +187,14 @@ wrdata wave.txt v(out) i(vsupply)
     puts -nonewline $channel $deck
     close $channel
     return $folder
+}
+
+# whether a netlist file defines a subcircuit
+proc ringsim::defines {netlist name} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s" $text]
 }
 
 # start ngspice in a folder
