@@ -2,20 +2,32 @@
 
 LOGIC_RTL := $(wildcard rtl/*.sv)
 LOGIC_KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-LOGIC_NETLISTS := $(foreach block,reatio_domain reatio_sequencer reatio_iso reatio_ctrl reatio_logic,build/logic/$(block).v)
+LOGIC_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LOGIC_NETLISTS := $(foreach block,reatio_counter reatio_domain reatio_gate reatio_sequencer reatio_iso reatio_ctrl reatio_logic,build/logic/$(block).v)
+LOGIC_COSIM_PORTS := en rail_good fine clk q1 q2 q1b q2b rro1 rro2 stop done ctrl_stop ctrl_done enable ctrl_clk VDD VSS
 
 .PHONY: logic logic-test logic-cosim logic-current
 
-logic: build/logic/reatio_logic.spice build/logic/reatio_domain.spice build/logic/reatio_sequencer.spice build/logic/reatio_iso.spice
+logic: build/logic/reatio_logic.spice build/logic/reatio_cosim_ports.spice build/logic/reatio_gate_load.spice build/logic/reatio_domain.spice build/logic/reatio_sequencer.spice build/logic/reatio_iso.spice
 
 # synthesize every block to kit cells
 $(LOGIC_NETLISTS) &: $(LOGIC_RTL) flow/synth.tcl
 	@mkdir -p build/logic
 	yosys -q -c flow/synth.tcl -l build/logic/yosys.log
 
-# write the subcircuits, the control block on its own rail
+# write the subcircuits with wire loads, the control block on its own rail
 build/logic/reatio_logic.spice: $(LOGIC_NETLISTS) scripts/vlog2spice.tcl
-	tclsh scripts/vlog2spice.tcl -cells $(LOGIC_KIT_SPICE) -o $@ -rail reatio_ctrl=VDD_SW $(LOGIC_NETLISTS)
+	tclsh scripts/vlog2spice.tcl -cells $(LOGIC_KIT_SPICE) -wireload $(LOGIC_LIBERTY) -o $@ -rail reatio_ctrl=VDD_SW $(LOGIC_NETLISTS)
+
+# write the always-on cells and the loads that the control block puts on its inputs, for d_cosim
+build/logic/reatio_cosim_ports.spice: $(LOGIC_NETLISTS) scripts/vlog2spice.tcl
+	tclsh scripts/vlog2spice.tcl -cells $(LOGIC_KIT_SPICE) -wireload $(LOGIC_LIBERTY) -o $@ -rail reatio_ctrl=VDD_SW \
+		-top reatio_logic -cut ctrl -name reatio_cosim_ports -ports "$(LOGIC_COSIM_PORTS)" $(LOGIC_NETLISTS)
+
+# write the loads that the domains put on the gated references, for the current deck of the gates
+build/logic/reatio_gate_load.spice: $(LOGIC_NETLISTS) scripts/vlog2spice.tcl
+	tclsh scripts/vlog2spice.tcl -cells $(LOGIC_KIT_SPICE) -wireload $(LOGIC_LIBERTY) -o $@ -rail reatio_ctrl=VDD_SW \
+		-top reatio_ctrl -driver gate -name reatio_gate_load -nets "rro1_gated rro2_gated" $(LOGIC_NETLISTS)
 
 build/logic/%.spice: build/logic/%.v scripts/vlog2spice.tcl
 	tclsh scripts/vlog2spice.tcl -cells $(LOGIC_KIT_SPICE) -o $@ $<
@@ -25,8 +37,8 @@ logic-test:
 	tclsh benches/logic.tcl
 	tclsh benches/logic_reset.tcl
 
-logic-cosim:
+logic-cosim: build/logic/reatio_cosim_ports.spice
 	tclsh benches/conversion/run_demo.tcl
 
-logic-current: build/logic/reatio_logic.spice
+logic-current: build/logic/reatio_logic.spice build/logic/reatio_gate_load.spice
 	tclsh benches/conversion/logic_current.tcl

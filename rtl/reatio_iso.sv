@@ -1,25 +1,41 @@
 `timescale 1ns / 1ps
 
-// Reatio output isolation
+// Reatio always-on isolation and gates
 
 module reatio_iso (
     input  logic        en,
-    input  logic        ref_en_in,
+    input  logic        rail_good,
+    input  logic        clk,
     input  logic        stop_in,
     input  logic        done_in,
     input  logic [15:0] r1_in,
     input  logic [15:0] r2_in,
-    output logic        ref_en,
+    output logic        enable,
+    output logic        clk_gated,
     output logic        stop,
     output logic        done,
     output logic [15:0] r1,
     output logic [15:0] r2
 );
 
-  assign ref_en = ref_en_in & en;
-  assign stop   = stop_in & en;
-  assign done   = done_in & en;
-  assign r1     = r1_in & {16{en}};
-  assign r2     = r2_in & {16{en}};
+  logic enable_level;
+
+  // make the enable level once and buffer it for its 36 gates
+  sg13g2_and2_1 enable_gate   (.X(enable_level), .A(en), .B(rail_good));
+  sg13g2_buf_4  enable_buffer (.X(enable), .A(enable_level));
+
+  // An AND rather than a clock gate holds the host clock off the switched
+  // rail, because in power-down its inputs then only charge their own pins
+  // while a latch on vdd would toggle with every clk cycle.
+  sg13g2_and2_1 clk_gate (.X(clk_gated), .A(clk), .B(enable));
+
+  // isolate the outputs
+  sg13g2_and2_1 stop_gate (.X(stop), .A(stop_in), .B(enable));
+  sg13g2_and2_1 done_gate (.X(done), .A(done_in), .B(enable));
+
+  for (genvar i = 0; i < 16; i++) begin : code
+    sg13g2_and2_1 r1_gate (.X(r1[i]), .A(r1_in[i]), .B(enable));
+    sg13g2_and2_1 r2_gate (.X(r2[i]), .A(r2_in[i]), .B(enable));
+  end
 
 endmodule

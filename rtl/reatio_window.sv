@@ -3,52 +3,59 @@
 // Reatio reference window
 
 module reatio_window (
-    input  logic        clk,
-    input  logic        clk_n,
+    input  logic        edge_clk,
     input  logic        rst_n,
-    input  logic        armed,
+    input  logic        level,
+    input  logic [8:0]  last_edge,
     input  logic [11:0] count,
-    input  logic [7:0]  last_edge,
-    input  logic        reference,
+    output logic        change,
+    output logic        capture,
     output logic        finished,
     output logic [11:0] difference
 );
 
-  logic [2:0]  sync;
-  logic [7:0]  edges;
-  logic [11:0] start_count;
-  logic [11:0] end_count;
-  logic        edge_seen;
-  logic        edge_clk;
+  logic [1:0]  edges_low;
+  logic [6:0]  edges_high;
+  logic [8:0]  edges;
+  logic        start_now;
+  logic        end_now;
+  logic        step_clk;
+  logic        carry_clk;
   logic        start_clk;
   logic        end_clk;
+  logic [11:0] start_count;
+  logic [11:0] end_count;
 
-  // synchronize the reference and find its rising edges
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sync <= 3'b000;
-    else        sync <= {sync[1:0], reference};
+  // The edge counter counts both edges of the synchronized reference, so its
+  // lowest bit is the level last seen and no third synchronizer flop is needed.
+  // Rising edge k arrives with the counter at 2k - 2.
+  assign edges     = {edges_high, edges_low};
+  assign change    = (level ^ edges_low[0]) & ~finished;
+  assign start_now = change & (edges == 9'd2);
+  assign end_now   = change & (edges == last_edge);
+  assign capture   = start_now | end_now;
 
-  assign edge_seen = sync[1] & ~sync[2] & armed & ~finished;
-
-  // Capture on the falling edge of the domain clock, half a cycle after the
-  // counter moved, so the low bits and the gated upper bits are both settled.
-  // The capture gates hang off the edge clock, so only one gate a window sees
-  // every cycle. Their latches hold the edge count from before each edge.
-  sg13g2_lgcp_1 edge_gate  (.GCLK(edge_clk),  .CLK(clk_n),    .GATE(edge_seen));
-  sg13g2_lgcp_1 start_gate (.GCLK(start_clk), .CLK(edge_clk), .GATE(edges == 8'd1));
-  sg13g2_lgcp_1 end_gate   (.GCLK(end_clk),   .CLK(edge_clk), .GATE(edges == last_edge));
+  // clock the edge counter and the captures off the edge clock
+  sg13g2_lgcp_1 step_gate  (.GCLK(step_clk),  .CLK(edge_clk), .GATE(change));
+  sg13g2_lgcp_1 carry_gate (.GCLK(carry_clk), .CLK(step_clk), .GATE(&edges_low));
+  sg13g2_lgcp_1 start_gate (.GCLK(start_clk), .CLK(edge_clk), .GATE(start_now));
+  sg13g2_lgcp_1 end_gate   (.GCLK(end_clk),   .CLK(edge_clk), .GATE(end_now));
 
   // count reference edges
-  always_ff @(posedge edge_clk or negedge rst_n)
-    if (!rst_n) edges <= 8'd0;
-    else        edges <= edges + 8'd1;
+  always_ff @(posedge step_clk or negedge rst_n)
+    if (!rst_n) edges_low <= 2'd0;
+    else        edges_low <= edges_low + 2'd1;
 
-  // capture at edge 2
+  always_ff @(posedge carry_clk or negedge rst_n)
+    if (!rst_n) edges_high <= 7'd0;
+    else        edges_high <= edges_high + 7'd1;
+
+  // capture at rising edge 2
   always_ff @(posedge start_clk or negedge rst_n)
     if (!rst_n) start_count <= 12'd0;
     else        start_count <= count;
 
-  // capture at edge 2 + N
+  // capture at rising edge 2 + N
   always_ff @(posedge end_clk or negedge rst_n)
     if (!rst_n) begin
       end_count <= 12'd0;

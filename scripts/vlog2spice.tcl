@@ -12,7 +12,9 @@ proc ::vlog2spice::read_cells {path} {
     set text [read $channel]
     close $channel
     regsub -all {\n\+} $text { } text
+    variable devices [dict create]
     set cells [dict create]
+    set name {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
             set pins {}
@@ -23,6 +25,11 @@ proc ::vlog2spice::read_cells {path} {
                 lappend pins $word
             }
             dict set cells $name $pins
+            dict set devices $name {}
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set name {}
+        } elseif {$name ne {} && [regexp {^\s*[^*\s]} $line]} {
+            dict lappend devices $name [string trim $line]
         }
     }
     if {[dict size $cells] == 0} {
@@ -342,15 +349,275 @@ proc ::vlog2spice::find {alias bit} {
     return $bit
 }
 
-# write one module as a subcircuit
-proc ::vlog2spice::write_module {name cells rails} {
+# read cell areas, pin directions and wire-load tables from a Liberty file
+proc ::vlog2spice::read_liberty {path} {
+    if {![file readable $path]} {
+        error "Liberty file $path cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all {\\\n} $text { } text
+
+    set library [dict create cells {} tables {} selections {} default_table {} \
+        default_selection {} mode {} unit 1.0]
+    set groups {}
+    set number {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq {}} {
+            continue
+        }
+
+        # open and close groups
+        if {[regexp {^(\w+)\s*\(([^()]*)\)\s*\{$} $line -> kind arguments]} {
+            set name [string trim [string map {\" {}} $arguments]]
+            lappend groups [list $kind $name]
+            set path [lmap group $groups {lindex $group 0}]
+            if {$path eq {library wire_load}} {
+                dict set library tables $name [dict create capacitance {} slope {} points {}]
+            } elseif {$path eq {library wire_load_selection}} {
+                dict set library selections $name {}
+            } elseif {$path eq {library cell}} {
+                dict set library cells $name [dict create area {} pins {}]
+            }
+            continue
+        }
+        if {$line eq "\}"} {
+            if {![llength $groups]} {
+                error "Liberty line $line_number closes a group that was never opened"
+            }
+            set groups [lrange $groups 0 end-1]
+            continue
+        }
+        if {[string first \{ $line] >= 0 || [string first \} $line] >= 0} {
+            error "Liberty line $line_number cannot be read: $line"
+        }
+        set path [lmap group $groups {lindex $group 0}]
+        set owner [lindex $groups end 1]
+        set cell [lindex $groups 1 1]
+
+        # simple attributes, name : value ;
+        if {[regexp {^(\w+)\s*:\s*(.*?)\s*;?$} $line -> attribute value]} {
+            set value [string map {\" {}} $value]
+            switch -- [join $path /]/$attribute {
+                library/default_wire_load {dict set library default_table $value}
+                library/default_wire_load_selection {dict set library default_selection $value}
+                library/default_wire_load_mode {dict set library mode $value}
+                library/wire_load/capacitance - library/wire_load/slope {
+                    if {![regexp $number $value]} {
+                        error "wire-load table $owner has a $attribute of '$value'"
+                    }
+                    dict set library tables $owner $attribute $value
+                }
+                library/cell/area {
+                    dict set library cells $cell area $value
+                }
+                library/cell/pin/direction {
+                    dict set library cells $cell pins $owner $value
+                }
+            }
+            continue
+        }
+
+        # complex attributes, name (values) ;
+        if {[regexp {^(\w+)\s*\(([^()]*)\)\s*;?$} $line -> attribute arguments]} {
+            set values [lmap item [split $arguments ,] {string trim [string map {\" {}} $item]}]
+            switch -- [join $path /]/$attribute {
+                library/capacitive_load_unit {
+                    lassign $values scale unit
+                    switch -nocase -- $unit {
+                        pf {set factor 1000.0}
+                        ff {set factor 1.0}
+                        default {error "capacitive load unit '$arguments' is neither pf nor ff"}
+                    }
+                    dict set library unit [expr {$scale * $factor}]
+                }
+                library/wire_load/fanout_length {
+                    if {[llength $values] != 2 || ![regexp $number [lindex $values 0]] \
+                            || ![regexp $number [lindex $values 1]]} {
+                        error "wire-load table $owner has a fanout_length of ($arguments)"
+                    }
+                    set points [dict get $library tables $owner points]
+                    dict set library tables $owner points [lappend points $values]
+                }
+                library/wire_load_selection/wire_load_from_area {
+                    if {[llength $values] != 3 || ![regexp $number [lindex $values 0]] \
+                            || ![regexp $number [lindex $values 1]]} {
+                        error "wire-load selection $owner has a range of ($arguments)"
+                    }
+                    set ranges [dict get $library selections $owner]
+                    dict set library selections $owner [lappend ranges $values]
+                }
+            }
+            continue
+        }
+        error "Liberty line $line_number cannot be read: $line"
+    }
+    if {[llength $groups]} {
+        error "Liberty file $path ends inside a group"
+    }
+    if {[dict size [dict get $library cells]] == 0} {
+        error "no cell found in Liberty file $path"
+    }
+    return $library
+}
+
+# pick the wire-load table for a block of the given area in um2
+proc ::vlog2spice::wire_table {library area} {
+    set selection [dict get $library default_selection]
+    if {$selection ne {}} {
+        if {![dict exists $library selections $selection]} {
+            error "wire-load selection $selection is not in the Liberty"
+        }
+        set name {}
+        foreach range [dict get $library selections $selection] {
+            lassign $range low high table
+            if {$area >= $low && $area < $high} {
+                set name $table
+                break
+            }
+        }
+        if {$name eq {}} {
+            error "block area [format %.1f $area] um2 is outside wire-load selection $selection"
+        }
+    } elseif {[dict get $library default_table] ne {}} {
+        set name [dict get $library default_table]
+    } else {
+        error "the Liberty has no wire-load selection and no default wire load"
+    }
+    if {![dict exists $library tables $name]} {
+        error "wire-load table $name is not in the Liberty"
+    }
+    foreach attribute {capacitance slope} {
+        if {[dict get $library tables $name $attribute] eq {}} {
+            error "wire-load table $name has no $attribute"
+        }
+    }
+    if {![llength [dict get $library tables $name points]]} {
+        error "wire-load table $name has no fanout_length"
+    }
+    return $name
+}
+
+# capacitance in fF of a net with the given fanout
+# Lengths are interpolated between the table's fanouts and extended with its
+# slope above the largest one, as a wire-load model is read.
+proc ::vlog2spice::wire_capacitance {library name fanout} {
+    set table [dict get $library tables $name]
+    set points [lsort -real -index 0 [dict get $table points]]
+    lassign [lindex $points end] last_fanout last_length
+    if {$fanout >= $last_fanout} {
+        set length [expr {$last_length + ($fanout - $last_fanout) * [dict get $table slope]}]
+    } elseif {[llength $points] == 1} {
+        set length [expr {$last_length * $fanout / $last_fanout}]
+    } else {
+        set index 1
+        while {$index < [llength $points] - 1 && [lindex $points $index 0] < $fanout} {
+            incr index
+        }
+        lassign [lindex $points [expr {$index - 1}]] low_fanout low_length
+        lassign [lindex $points $index] high_fanout high_length
+        set length [expr {$low_length + ($fanout - $low_fanout) * ($high_length - $low_length) \
+            / double($high_fanout - $low_fanout)}]
+    }
+    return [expr {$length * [dict get $table capacitance] * [dict get $library unit]}]
+}
+
+# cell area of a module and the blocks below it, in um2
+proc ::vlog2spice::module_area {name library} {
+    variable modules
+    set area 0.0
+    foreach cell [dict get $modules $name cells] {
+        set type [lindex $cell 0]
+        if {[dict exists $modules $type]} {
+            set area [expr {$area + [module_area $type $library]}]
+        } elseif {[dict exists $library cells $type area] && [dict get $library cells $type area] ne {}} {
+            set area [expr {$area + [dict get $library cells $type area]}]
+        } else {
+            error "cell $type has no area in the Liberty"
+        }
+    }
+    return $area
+}
+
+# give every module its wire-load table, by the Liberty's wire-load mode
+proc ::vlog2spice::wire_tables {library} {
+    variable modules
+    set below [dict create]
+    foreach name [dict keys $modules] {
+        foreach cell [dict get $modules $name cells] {
+            set type [lindex $cell 0]
+            if {[dict exists $modules $type]} {
+                dict lappend below $name $type
+            }
+        }
+    }
+    set tables [dict create]
+    set mode [dict get $library mode]
+    if {$mode eq "enclosed"} {
+        foreach name [dict keys $modules] {
+            dict set tables $name [wire_table $library [module_area $name $library]]
+        }
+        return $tables
+    }
+    if {$mode ne "top" && $mode ne {}} {
+        error "wire-load mode $mode is not supported"
+    }
+
+    # In mode top every net takes the table of the top block's area.
+    set used {}
+    dict for {name types} $below {
+        lappend used {*}$types
+    }
+    foreach top [dict keys $modules] {
+        if {$top in $used} {
+            continue
+        }
+        set table [wire_table $library [module_area $top $library]]
+        set pending [list $top]
+        while {[llength $pending]} {
+            set pending [lassign $pending name]
+            if {[dict exists $tables $name] && [dict get $tables $name] ne $table} {
+                error "module $name lies under top blocks with different wire-load tables"
+            }
+            dict set tables $name $table
+            if {[dict exists $below $name]} {
+                lappend pending {*}[dict get $below $name]
+            }
+        }
+    }
+    return $tables
+}
+
+# direction of a kit cell pin, from the Liberty when one is read
+proc ::vlog2spice::pin_kind {library type pin} {
+    if {$library eq {}} {
+        return unknown
+    }
+    if {![dict exists $library cells $type pins $pin]} {
+        error "pin $pin of cell $type is not in the Liberty"
+    }
+    return [dict get $library cells $type pins $pin]
+}
+
+# list the connections of one module, instance by instance
+# Each pin is given as its name, its node and its kind (input, output, inout or supply).
+proc ::vlog2spice::module_view {name cells rails {library {}}} {
     variable modules
     set module [dict get $modules $name]
 
     # list the ports bit by bit
     set port_bits {}
+    set directions {}
     foreach port [dict get $module header] {
-        lappend port_bits {*}[net_bits $name $port]
+        foreach bit [net_bits $name $port] {
+            lappend port_bits $bit
+            lappend directions [dict get $module ports $port]
+        }
     }
 
     # merge nets joined by assigns
@@ -392,8 +659,8 @@ proc ::vlog2spice::write_module {name cells rails} {
     if {[llength [lsort -unique $nodes]] != [llength $nodes]} {
         error "port names of module $name collide after renaming"
     }
-    set lines [list ".subckt $name [join [concat $nodes $supplies]]"]
 
+    set instances {}
     foreach cell [dict get $module cells] {
         lassign $cell type instance pins
         if {[dict exists $cells $type]} {
@@ -427,17 +694,20 @@ proc ::vlog2spice::write_module {name cells rails} {
                 if {[llength $bits] != $width} {
                     error "port $port of instance $instance has [llength $bits] bits, not $width"
                 }
-                lappend connection [node [find $alias [lindex $bits $index]]]
+                set port_node [lindex [lmap bit [net_bits $type $port] {node $bit}] $index]
+                lappend connection [list $port_node [node [find $alias [lindex $bits $index]]] \
+                    [dict get $modules $type ports $port]]
             } elseif {$pin eq "VDD"} {
-                lappend connection $supply
+                lappend connection [list VDD $supply supply]
             } elseif {$pin eq "VSS"} {
-                lappend connection VSS
+                lappend connection [list VSS VSS supply]
             } elseif {[dict exists $pins $pin] && [llength [dict get $pins $pin]] == 1} {
-                lappend connection [node [find $alias [lindex [dict get $pins $pin] 0]]]
+                lappend connection [list $pin [node [find $alias [lindex [dict get $pins $pin] 0]]] \
+                    [pin_kind $library $type $pin]]
             } elseif {[dict exists $pins $pin] || [dict exists $modules $type]} {
-                lappend connection $pin
+                lappend connection [list $pin $pin supply]
             } else {
-                lappend connection [node "nc_${instance}_$pin"]
+                lappend connection [list $pin [node "nc_${instance}_$pin"] [pin_kind $library $type $pin]]
             }
         }
         foreach pin [dict keys $pins] {
@@ -445,19 +715,67 @@ proc ::vlog2spice::write_module {name cells rails} {
                 error "cell $type has no pin $pin (instance $instance)"
             }
         }
-        lappend lines "x[node $instance] [join $connection] $type"
+        lappend instances [list $instance $type $connection]
+    }
+    return [dict create ports $nodes directions $directions supplies $supplies instances $instances]
+}
+
+# wire capacitance in fF of every net of a module that has a sink
+# A sink is an input pin of a kit cell, an input port of a block below, or an
+# output port of the module itself, which stands for the wire to its edge.
+proc ::vlog2spice::wire_loads {view library table} {
+    set fanout [dict create]
+    foreach port [dict get $view ports] direction [dict get $view directions] {
+        if {$direction ne "input"} {
+            dict incr fanout $port
+        }
+    }
+    foreach instance [dict get $view instances] {
+        foreach pin [lindex $instance 2] {
+            lassign $pin name node kind
+            if {$kind eq "input" || $kind eq "inout"} {
+                dict incr fanout $node
+            }
+        }
+    }
+    set loads [dict create]
+    foreach node [lsort [dict keys $fanout]] {
+        if {$node in [dict get $view supplies]} {
+            continue
+        }
+        dict set loads $node [wire_capacitance $library $table [dict get $fanout $node]]
+    }
+    return $loads
+}
+
+# one wire-load capacitor line
+proc ::vlog2spice::capacitor {name node femtofarads} {
+    return "cw_$name $node VSS [format %.4g $femtofarads]f"
+}
+
+# write one module as a subcircuit
+proc ::vlog2spice::write_module {name cells rails {wire {}}} {
+    set library [expr {$wire eq {} ? {} : [dict get $wire library]}]
+    set view [module_view $name $cells $rails $library]
+    set lines [list ".subckt $name [join [concat [dict get $view ports] [dict get $view supplies]]]"]
+    foreach instance [dict get $view instances] {
+        lassign $instance instance type connection
+        lappend lines "x[node $instance] [join [lmap pin $connection {lindex $pin 1}]] $type"
+    }
+    if {$wire ne {}} {
+        dict for {node capacitance} [wire_loads $view $library [dict get $wire tables $name]] {
+            lappend lines [capacitor $node $node $capacitance]
+        }
     }
     lappend lines ".ends $name"
     return [join $lines \n]
 }
 
-# convert netlist files to SPICE text
-proc ::vlog2spice::convert {netlists cell_library {rail_list {}}} {
+# read netlist files into the module table
+proc ::vlog2spice::read_netlists {netlists} {
     variable modules [dict create]
     variable tokens
     variable position
-    set cells [read_cells $cell_library]
-
     foreach path $netlists {
         if {![file readable $path]} {
             error "netlist $path cannot be read"
@@ -478,8 +796,11 @@ proc ::vlog2spice::convert {netlists cell_library {rail_list {}}} {
     if {[dict size $modules] == 0} {
         error "no module found in [join $netlists]"
     }
+}
 
-    # resolve rails, module=node
+# resolve rails, module=node
+proc ::vlog2spice::read_rails {rail_list} {
+    variable modules
     set rails [dict create supplies {}]
     foreach entry $rail_list {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([A-Za-z_][A-Za-z0-9_]*)$} $entry -> module rail]} {
@@ -497,6 +818,25 @@ proc ::vlog2spice::convert {netlists cell_library {rail_list {}}} {
         }
         dict set rails supplies $name $extra
     }
+    return $rails
+}
+
+# read the Liberty and choose the wire-load tables, or nothing without one
+proc ::vlog2spice::read_wire {liberty} {
+    if {$liberty eq {}} {
+        return {}
+    }
+    set library [read_liberty $liberty]
+    return [dict create library $library tables [wire_tables $library]]
+}
+
+# convert netlist files to SPICE text
+proc ::vlog2spice::convert {netlists cell_library {rail_list {}} {liberty {}}} {
+    variable modules
+    set cells [read_cells $cell_library]
+    read_netlists $netlists
+    set rails [read_rails $rail_list]
+    set wire [read_wire $liberty]
 
     # write blocks below before the blocks above
     set written {}
@@ -513,7 +853,7 @@ proc ::vlog2spice::convert {netlists cell_library {rail_list {}}} {
                 }
             }
             if {$ready} {
-                lappend output [write_module $name $cells $rails]
+                lappend output [write_module $name $cells $rails $wire]
                 lappend written $name
                 set pending [lsearch -all -inline -not -exact $pending $name]
                 set progress 1
@@ -526,12 +866,370 @@ proc ::vlog2spice::convert {netlists cell_library {rail_list {}}} {
     return "[join $output \n\n]\n"
 }
 
+# list a block's kit cells flat, with their wire loads
+# Each cell comes as its element name, its type and its pins (name, node and
+# direction), and each wire load as its element name, node and value. Nodes in
+# the map take the given names, and the others get the prefix.
+proc ::vlog2spice::flat_cells {type prefix map cells rails wire {skip {}}} {
+    variable modules
+    set library [dict get $wire library]
+    set view [module_view $type $cells $rails $library]
+    set found {}
+    set loads {}
+    foreach instance [dict get $view instances] {
+        lassign $instance instance kind connection
+        if {$instance eq $skip} {
+            continue
+        }
+        set pins {}
+        set inner [dict create]
+        foreach pin $connection {
+            lassign $pin name node direction
+            if {[dict exists $map $node]} {
+                set node [dict get $map $node]
+            } elseif {$node ni [dict get $view supplies]} {
+                set node [node $prefix$node]
+            }
+            lappend pins [list $name $node $direction]
+            dict set inner $name $node
+        }
+        if {[dict exists $modules $kind]} {
+            lassign [flat_cells $kind [node ${prefix}${instance}_] $inner $cells $rails $wire] below below_loads
+            lappend found {*}$below
+            lappend loads {*}$below_loads
+        } else {
+            lappend found [list [node $prefix$instance] $kind $pins]
+        }
+    }
+    dict for {node capacitance} [wire_loads $view $library [dict get $wire tables $type]] {
+        set target [expr {[dict exists $map $node] ? [dict get $map $node] : [node $prefix$node]}]
+        lappend loads [list [node $prefix$node] $target $capacitance]
+    }
+    return [list $found $loads]
+}
+
+# write a passive copy of a kit cell that loads the given nodes
+# Where a pin reaches only transistor gates, the copy is those transistors
+# with every other terminal on VSS. Otherwise it is the whole cell with every
+# other pin, its rails too, on VSS. Either way the copy is unpowered and draws
+# only its pins' charge from the nodes' drivers.
+proc ::vlog2spice::copy_cell {element type pins} {
+    variable devices
+    set traced [dict create]
+    foreach pin $pins {
+        lassign $pin name node direction
+        if {($direction eq "input" || $direction eq "inout") && $node ni {VSS VDD}} {
+            dict set traced $name $node
+        }
+    }
+    if {![dict size $traced]} {
+        return {}
+    }
+    set lines {}
+    set reducible 1
+    foreach device [dict get $devices $type] {
+        set model [lindex $device 5]
+        if {![string match -nocase x* $device] || ![string match -nocase *mos* $model]} {
+            foreach name [dict keys $traced] {
+                if {$name in $device} {
+                    set reducible 0
+                }
+            }
+            continue
+        }
+        lassign $device instance drain gate source body
+        foreach terminal [list $drain $source $body] {
+            if {[dict exists $traced $terminal]} {
+                set reducible 0
+            }
+        }
+        if {[dict exists $traced $gate]} {
+            lappend lines "x${element}_[string tolower $instance] VSS [dict get $traced $gate] VSS VSS [lrange $device 5 end]"
+        }
+    }
+    if {$reducible && [llength $lines]} {
+        return $lines
+    }
+    set nodes {}
+    foreach pin $pins {
+        set name [lindex $pin 0]
+        lappend nodes [expr {[dict exists $traced $name] ? [dict get $traced $name] : "VSS"}]
+    }
+    return [list "x$element [join $nodes] $type"]
+}
+
+# merge the gate-only load copies on each node into one device a model and length
+# Their drains, sources and bodies all sit on VSS, so the gate area, summed as
+# width at one length, carries the same charge. One device in place of tens
+# cuts the cost of every time step of the benches that carry the loads.
+proc ::vlog2spice::merge_gates {lines} {
+    set merged {}
+    set order {}
+    set others {}
+    foreach line $lines {
+        if {[regexp {^x\S+ VSS (\S+) VSS VSS (\S+) w=([0-9.]+)(n|u) l=(\S+) ng=1( .*)?$} $line -> node model width unit length]} {
+            set key [list $node $model $length]
+            if {![dict exists $merged $key]} {
+                lappend order $key
+                dict set merged $key 0.0
+            }
+            dict set merged $key [expr {[dict get $merged $key] + $width * ($unit eq "n" ? 1e-3 : 1.0)}]
+        } else {
+            lappend others $line
+        }
+    }
+    set result {}
+    foreach key $order {
+        lassign $key node model length
+        set kind [expr {[string match *pmos* $model] ? "p" : "n"}]
+        lappend result [format "xload_%s_%s VSS %s VSS VSS %s w=%.2fu l=%s ng=1 m=1" \
+            [string map {. _} $node] $kind $node $model [dict get $merged $key] $length]
+    }
+    return [concat $result $others]
+}
+
+# write a top block with one of its instances replaced by loads
+# The top's other cells are written flat as they are, except those whose
+# outputs reach nothing that is written, which become loads themselves. The
+# cut instance's input nets get passive copies of the kit cells that it
+# connects to them, and its outputs that are not ports are tied to VSS.
+proc ::vlog2spice::port_loads {netlists cell_library liberty rail_list top cut name ports} {
+    variable modules
+    if {$liberty eq {}} {
+        error "port loads need a Liberty file for pin directions and wire loads"
+    }
+    set cells [read_cells $cell_library]
+    read_netlists $netlists
+    set rails [read_rails $rail_list]
+    set wire [read_wire $liberty]
+    set library [dict get $wire library]
+    if {![dict exists $modules $top]} {
+        error "top module $top is not in [join $netlists]"
+    }
+    set view [module_view $top $cells $rails $library]
+
+    # find the cut instance and the nodes that it drives and takes
+    set cut_instance {}
+    foreach instance [dict get $view instances] {
+        if {[lindex $instance 0] eq $cut} {
+            set cut_instance $instance
+        }
+    }
+    if {$cut_instance eq {}} {
+        error "module $top has no instance $cut"
+    }
+    lassign $cut_instance -> cut_type cut_connection
+    if {![dict exists $modules $cut_type]} {
+        error "instance $cut is a kit cell, not a block"
+    }
+    set map [dict create]
+    set inputs [dict create]
+    foreach pin $cut_connection {
+        lassign $pin pin_node node direction
+        if {$direction eq "output" && $node ni $ports} {
+            dict set map $node VSS
+        } elseif {$direction eq "input"} {
+            dict set inputs $pin_node $node
+        }
+    }
+
+    # list the top's own cells and the cut block's cells on its inputs
+    lassign [flat_cells $top {} $map $cells $rails $wire $cut] real wires
+    lassign [flat_cells $cut_type [node ${cut}_] $inputs $cells $rails $wire] inside inside_wires
+    set traced [lsort -unique [dict values $inputs]]
+
+    # Keep the top's cells whose outputs reach a port or a kept cell, and
+    # write the others as loads.
+    set live $ports
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach cell $real {
+            lassign $cell element type pins
+            if {$element in $live} {
+                continue
+            }
+            foreach pin $pins {
+                lassign $pin pin_name node direction
+                if {$direction eq "output" && $node in $live} {
+                    lappend live $element
+                    foreach other $pins {
+                        if {[lindex $other 2] ne "output"} {
+                            lappend live [lindex $other 1]
+                        }
+                    }
+                    set changed 1
+                    break
+                }
+            }
+        }
+    }
+    set lines {}
+    set used {}
+    foreach cell $real {
+        lassign $cell element type pins
+        if {$element in $live} {
+            lappend lines "x$element [join [lmap pin $pins {lindex $pin 1}]] $type"
+            lappend used {*}[lmap pin $pins {lindex $pin 1}]
+        } else {
+            set kept [lmap pin $pins {
+                expr {[lindex $pin 1] in $live ? $pin : [list [lindex $pin 0] VSS [lindex $pin 2]]}
+            }]
+            foreach line [copy_cell load_$element $type $kept] {
+                lappend lines $line
+                lappend used [lindex $line 2]
+            }
+        }
+    }
+    foreach cell $inside {
+        lassign $cell element type pins
+        set kept [lmap pin $pins {
+            expr {[lindex $pin 1] in $traced ? $pin : [list [lindex $pin 0] VSS [lindex $pin 2]]}
+        }]
+        foreach line [copy_cell load_$element $type $kept] {
+            lappend lines $line
+            foreach node [lrange $line 1 end-1] {
+                if {$node in $traced} {
+                    lappend used $node
+                }
+            }
+        }
+    }
+
+    set lines [merge_gates $lines]
+
+    # add the wire loads of the nets that are written
+    set used [lsort -unique [concat $used $traced]]
+    foreach load [concat $wires [lmap load $inside_wires {
+            expr {[lindex $load 1] in $traced ? $load : {}}
+        }]] {
+        if {$load eq {}} {
+            continue
+        }
+        lassign $load element node capacitance
+        if {$node in $used && $node ni {VSS VDD}} {
+            lappend lines [capacitor $element $node $capacitance]
+        }
+    }
+
+    # Flat names of different levels can meet (cw_ctrl_clk is both the top's
+    # net ctrl_clk and the net clk inside ctrl), so repeated names get a number.
+    set unique {}
+    set taken [dict create]
+    foreach line $lines {
+        set element [lindex $line 0]
+        if {[dict exists $taken $element]} {
+            set count 1
+            while {[dict exists $taken ${element}_$count]} {
+                incr count
+            }
+            set line "${element}_$count [lrange $line 1 end]"
+            set element ${element}_$count
+        }
+        dict set taken $element 1
+        lappend unique $line
+    }
+
+    # check the ports against the nodes used
+    set nodes {}
+    foreach line $unique {
+        if {[string match x* $line]} {
+            lappend nodes {*}[lrange $line 1 end-1]
+        } else {
+            lappend nodes {*}[lrange $line 1 2]
+        }
+    }
+    set nodes [lsort -unique $nodes]
+    foreach port $ports {
+        if {$port ni $nodes} {
+            error "port $port is not a node of the written subcircuit"
+        }
+    }
+    set outer [concat [dict get $view supplies] $traced]
+    foreach port [dict get $view ports] direction [dict get $view directions] {
+        if {$direction eq "input"} {
+            lappend outer $port
+        }
+    }
+    foreach node $outer {
+        if {$node in $nodes && $node ni $ports} {
+            error "node $node of module $top is driven from outside but missing from the ports"
+        }
+    }
+    return "[join [concat [list ".subckt $name [join $ports]"] $unique [list ".ends $name"]] \n]\n"
+}
+
+# write passive loads of some nets of a block, without their driver
+# The loads are what the block's other instances connect to the nets, as
+# passive copies, with the wire loads of every level that the nets reach.
+proc ::vlog2spice::net_loads {netlists cell_library liberty rail_list top nets driver name} {
+    variable modules
+    if {$liberty eq {}} {
+        error "net loads need a Liberty file for pin directions and wire loads"
+    }
+    set cells [read_cells $cell_library]
+    read_netlists $netlists
+    set rails [read_rails $rail_list]
+    set wire [read_wire $liberty]
+    if {![dict exists $modules $top]} {
+        error "top module $top is not in [join $netlists]"
+    }
+    set view [module_view $top $cells $rails [dict get $wire library]]
+    if {$driver ni [lmap instance [dict get $view instances] {lindex $instance 0}]} {
+        error "module $top has no instance $driver"
+    }
+    set map [dict create]
+    foreach net $nets {
+        dict set map $net $net
+    }
+    lassign [flat_cells $top {} $map $cells $rails $wire $driver] found wires
+
+    set lines {}
+    set used {}
+    foreach cell $found {
+        lassign $cell element type pins
+        set kept [lmap pin $pins {
+            expr {[lindex $pin 1] in $nets ? $pin : [list [lindex $pin 0] VSS [lindex $pin 2]]}
+        }]
+        foreach line [copy_cell load_$element $type $kept] {
+            lappend lines $line
+            foreach node [lrange $line 1 end-1] {
+                if {$node in $nets} {
+                    lappend used $node
+                }
+            }
+        }
+    }
+    foreach net $nets {
+        if {$net ni $used} {
+            error "net $net of module $top has no load"
+        }
+    }
+    set lines [merge_gates $lines]
+    foreach load $wires {
+        lassign $load element node capacitance
+        if {$node in $nets} {
+            lappend lines [capacitor $element $node $capacitance]
+        }
+    }
+    return "[join [concat [list ".subckt $name [join $nets] VSS"] $lines [list ".ends $name"]] \n]\n"
+}
+
 # command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: vlog2spice.tcl -cells LIBRARY.spice -o OUTPUT.spice \[-rail MODULE=NODE\]... NETLIST.v..."
+    set usage "usage: vlog2spice.tcl -cells LIBRARY.spice -o OUTPUT.spice \[-rail MODULE=NODE\]...\
+        \[-wireload LIBERTY\] \[-top MODULE -name SUBCIRCUIT\
+        (-cut INSTANCE -ports NODES | -driver INSTANCE -nets NODES)\] NETLIST.v..."
     set library {}
     set output {}
     set rails {}
+    set liberty {}
+    set top {}
+    set cut {}
+    set name {}
+    set ports {}
+    set driver {}
+    set nets {}
     set netlists {}
     while {[llength $argv]} {
         set argv [lassign $argv option]
@@ -539,19 +1237,40 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             -cells {set argv [lassign $argv library]}
             -o {set argv [lassign $argv output]}
             -rail {set argv [lassign $argv rail]; lappend rails $rail}
+            -wireload {set argv [lassign $argv liberty]}
+            -top {set argv [lassign $argv top]}
+            -cut {set argv [lassign $argv cut]}
+            -name {set argv [lassign $argv name]}
+            -ports {set argv [lassign $argv ports]}
+            -driver {set argv [lassign $argv driver]}
+            -nets {set argv [lassign $argv nets]}
             default {lappend netlists $option}
         }
     }
-    if {$library eq {} || $output eq {} || $netlists eq {}} {
+    if {$library eq {} || $output eq {} || $netlists eq {} || ($cut ne {} && $driver ne {})
+            || ($cut ne {} && ($top eq {} || $name eq {} || $ports eq {}))
+            || ($driver ne {} && ($top eq {} || $name eq {} || $nets eq {}))} {
         puts stderr $usage
         exit 2
     }
-    if {[catch {::vlog2spice::convert $netlists $library $rails} text]} {
+    if {$cut ne {}} {
+        set status [catch {::vlog2spice::port_loads $netlists $library $liberty $rails $top $cut $name $ports} text]
+    } elseif {$driver ne {}} {
+        set status [catch {::vlog2spice::net_loads $netlists $library $liberty $rails $top $nets $driver $name} text]
+    } else {
+        set status [catch {::vlog2spice::convert $netlists $library $rails $liberty} text]
+    }
+    if {$status} {
         puts stderr "vlog2spice: $text"
         exit 1
     }
+    set sources [join [lmap path $netlists {file tail $path}]]
+    set title "* [file tail $output] written by vlog2spice from $sources"
+    if {$liberty ne {}} {
+        append title "\n* wire loads from [file tail $liberty]"
+    }
     set channel [open $output w]
-    puts -nonewline $channel "* [file tail $output] written by vlog2spice from [join [lmap path $netlists {file tail $path}]]\n\n$text"
+    puts -nonewline $channel "$title\n\n$text"
     close $channel
     puts "vlog2spice wrote $output"
 }

@@ -48,4 +48,77 @@ test vlog2spice-2.6 {malformed rail fails} -body {
     ::vlog2spice::convert [file join $cases small.v] [file join $cases cells.spice] {half}
 } -returnCodes error -result {rail 'half' is not module=node}
 
+test vlog2spice-3.1 {wire loads follow fanout, interpolated and extended by the slope} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases wireload.lib]
+} -result [read_text [file join $cases fan.spice]]
+
+test vlog2spice-3.2 {a smaller block takes the table of its area} -body {
+    set text [::vlog2spice::convert [file join $cases chain.v] [file join $cases cells.spice] {} \
+        [file join $cases wireload.lib]]
+    regexp -all -line {^cw_\S+ \S+ VSS 2f$} $text
+} -result 3
+
+test vlog2spice-3.3 {tables and ranges in reverse order give the same loads} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases wireload_reversed.lib]
+} -result [read_text [file join $cases fan.spice]]
+
+test vlog2spice-3.4 {the kit Liberty gives its smallest table to a small block} -body {
+    set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set text [::vlog2spice::convert [file join $cases small.v] [file join $cases cells.spice] {half=VDD_A} $liberty]
+    regexp -line {^cw_n n VSS \S+$} $text line
+    set line
+} -result {cw_n n VSS 0.643f}
+
+test vlog2spice-4.1 {selection naming a missing table fails} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases missing_table.lib]
+} -returnCodes error -result {wire-load table absent is not in the Liberty}
+
+test vlog2spice-4.2 {Liberty without wire-load tables fails} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases no_tables.lib]
+} -returnCodes error -result {the Liberty has no wire-load selection and no default wire load}
+
+test vlog2spice-4.3 {garbled fanout length fails} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases garbled.lib]
+} -returnCodes error -result {wire-load table short has a fanout_length of (3, forty)}
+
+test vlog2spice-4.4 {block area outside the selection fails} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases small_only.lib]
+} -returnCodes error -result {block area 35.0 um2 is outside wire-load selection by_area}
+
+test vlog2spice-4.5 {missing Liberty fails} -body {
+    ::vlog2spice::convert [file join $cases fan.v] [file join $cases cells.spice] {} \
+        [file join $cases nothere.lib]
+} -returnCodes error -match glob -result {Liberty file * cannot be read}
+
+test vlog2spice-5.1 {cut block leaves gate loads and wire loads on its inputs} -body {
+    ::vlog2spice::port_loads [file join $cases ports.v] [file join $cases devices.spice] \
+        [file join $cases wireload.lib] {} outer core outer_ports {p q r t u VDD VSS}
+} -result [read_text [file join $cases outer_ports.spice]]
+
+test vlog2spice-5.2 {loads of a net leave out its driver} -body {
+    ::vlog2spice::net_loads [file join $cases ports.v] [file join $cases devices.spice] \
+        [file join $cases wireload.lib] {} outer {u} drive u_load
+} -result [read_text [file join $cases u_load.spice]]
+
+test vlog2spice-5.3 {an input missing from the ports fails} -body {
+    ::vlog2spice::port_loads [file join $cases ports.v] [file join $cases devices.spice] \
+        [file join $cases wireload.lib] {} outer core outer_ports {p r t u VDD VSS}
+} -returnCodes error -result {node q of module outer is driven from outside but missing from the ports}
+
+test vlog2spice-5.4 {unknown cut instance fails} -body {
+    ::vlog2spice::port_loads [file join $cases ports.v] [file join $cases devices.spice] \
+        [file join $cases wireload.lib] {} outer nocore outer_ports {p q r t u VDD VSS}
+} -returnCodes error -result {module outer has no instance nocore}
+
+test vlog2spice-5.5 {port loads without a Liberty fail} -body {
+    ::vlog2spice::port_loads [file join $cases ports.v] [file join $cases devices.spice] \
+        {} {} outer core outer_ports {p q r t u VDD VSS}
+} -returnCodes error -result {port loads need a Liberty file for pin directions and wire loads}
+
 cleanupTests

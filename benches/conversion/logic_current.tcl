@@ -8,6 +8,9 @@ namespace eval ::reatio::logic_current {
 
 # read the ports of a subcircuit
 proc ::reatio::logic_current::ports {netlist block} {
+    if {![file readable $netlist]} {
+        error "netlist $netlist cannot be read"
+    }
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
@@ -17,56 +20,118 @@ proc ::reatio::logic_current::ports {netlist block} {
     return $ports
 }
 
-# write a deck that counts for 40 ns on one block
+# connect a block's inputs to the deck's drivers, and leave its outputs on nodes of their own
+proc ::reatio::logic_current::connections {block netlist} {
+    switch -- $block {
+        reatio_domain {
+            set inputs {clk clk capture_clk capture_clk run release fine low rro1 rro1 rro2 rro2 count_* low}
+        }
+        reatio_counter {
+            set inputs {clk clk run release capture_* low}
+        }
+        reatio_sequencer {
+            set inputs {clk clk arst_n release fine low finished_* low count1_* low count2_* low}
+        }
+        reatio_gate {
+            set inputs {armed_* armed_in rro1 rro1 rro2 rro2}
+        }
+        default {
+            error "no current deck for block $block"
+        }
+    }
+    lappend inputs VDD vdd_logic VSS 0
+    set connections {}
+    foreach port [ports $netlist $block] {
+        set node $port
+        foreach {pattern driver} $inputs {
+            if {[string match $pattern $port]} {
+                set node $driver
+                break
+            }
+        }
+        lappend connections $node
+    }
+    return $connections
+}
+
+# write a deck that meters one block's own supply
 # Every input is driven by a kit buffer on its own source, so that only the
 # block's own current flows through the measured 1 ohm.
 proc ::reatio::logic_current::deck {block q1_mhz header netlist} {
     set q1_period [expr {1.0e3 / $q1_mhz}]
-    if {$block eq "reatio_domain"} {
-        set clock_period $q1_period
-        set start 20.0
-        set step 40e-12
-    } elseif {$block eq "reatio_sequencer"} {
-        set clock_period 20.0
-        set start 50.0
-        set step 50e-12
-    } else {
-        error "no current deck for block $block"
+    set loads {}
+    switch -- $block {
+        reatio_domain {
+            # Two short reference pulses take each window past its start
+            # capture, so the average covers eight cycles of plain counting
+            # with one falling edge of each reference in them. The shared
+            # counter's bus is held low, as it is between captures.
+            set period $q1_period
+            set step 40e-12
+            set start [expr {2.0 + 7 * $period}]
+            set stop [expr {2.0 + 15 * $period}]
+            set rro1 [reference [expr {2.0 + 1.3 * $period}] [expr {2.0 + 2.4 * $period}] \
+                [expr {2.0 + 3.5 * $period}] 35.0 $stop]
+            set rro2 [reference [expr {2.0 + 1.6 * $period}] [expr {2.0 + 2.7 * $period}] \
+                [expr {2.0 + 3.8 * $period}] 65.0 $stop]
+        }
+        reatio_counter {
+            # The average covers 32 cycles, one carry into the upper bits.
+            set period $q1_period
+            set step 40e-12
+            set start [expr {2.0 + 4 * $period}]
+            set stop [expr {2.0 + 36 * $period}]
+            set rro1 "0 0"
+            set rro2 "0 0"
+        }
+        reatio_sequencer {
+            # The conversion clock starts three clk cycles after release, and
+            # the average covers four cycles of it, one carry of the timer's
+            # low bits among them.
+            set period 20.0
+            set step 50e-12
+            set start 82.0
+            set stop 162.0
+            set rro1 "0 0"
+            set rro2 "0 0"
+        }
+        reatio_gate {
+            # Both references run freely and the average covers one common
+            # period of the two, 910 ns.
+            set period 20.0
+            set step 50e-12
+            set start 100.0
+            set stop 1010.0
+            set rro1 [pulses 31.0 35.0 $stop]
+            set rro2 [pulses 47.0 65.0 $stop]
+            set load [file join [file dirname $netlist] reatio_gate_load.spice]
+            if {![file readable $load]} {
+                error "load file $load is missing, run make logic first"
+            }
+            set loads ".include \"$load\"\nxload rro1_gated rro2_gated 0 reatio_gate_load"
+        }
+        default {
+            error "no current deck for block $block"
+        }
     }
     if {[info exists ::env(REATIO_STEP_SCALE)]} {
         set step [expr {$step * $::env(REATIO_STEP_SCALE)}]
     }
-    set stop [expr {$start + 40.0}]
-    set high [expr {$clock_period / 2 - 0.1}]
-
-    set connections {}
-    foreach port [ports $netlist $block] {
-        switch -glob -- $port {
-            clk {lappend connections clk}
-            run - arst_n {lappend connections release}
-            rro1 {lappend connections rro1}
-            rro2 {lappend connections rro2}
-            fine - armed - finished* - count* {
-                if {$block eq "reatio_sequencer"} {
-                    lappend connections low
-                } elseif {$port eq "fine"} {
-                    lappend connections low
-                } else {
-                    lappend connections $port
-                }
-            }
-            VDD {lappend connections vdd_logic}
-            VSS {lappend connections 0}
-            default {lappend connections $port}
-        }
-    }
+    set high [format %.4f [expr {$period / 2 - 0.1}]]
+    set capture [format %.4f [expr {2.0 + $period / 2}]]
+    set period [format %.4f $period]
+    set start [format %.4f $start]
+    set stop [format %.4f $stop]
 
     return [string map [list @BLOCK@ $block @HEADER@ $header @NETLIST@ $netlist \
-        @HIGH@ $high @PERIOD@ $clock_period @START@ $start @STOP@ $stop @STEP@ $step \
-        @CONNECTIONS@ [join $connections] @Q1@ $q1_mhz] {Reatio logic current of @BLOCK@ at @Q1@ MHz
+        @HIGH@ $high @PERIOD@ $period @CAPTURE@ $capture @START@ $start @STOP@ $stop @STEP@ $step \
+        @RRO1@ $rro1 @RRO2@ $rro2 @LOADS@ $loads \
+        @DRIVER@ [file join $::reatio::logic_current::root build cells reatio_buf.spice] \
+        @CONNECTIONS@ [join [connections $block $netlist]] @Q1@ $q1_mhz] {Reatio logic current of @BLOCK@ at @Q1@ MHz
 
 @HEADER@
 .include "@NETLIST@"
+.include "@DRIVER@"
 
 * logic supply through 1 ohm, drivers on their own source
 vlogic supply 0 {vdd}
@@ -74,20 +139,27 @@ rlogic supply vdd_logic 1
 vdrive vdd_drive 0 {vdd}
 
 * inputs through kit buffers
-vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p @HIGH@n @PERIOD@n)
+vclk clk_source 0 pulse({vdd} 0 2n 100p 100p @HIGH@n @PERIOD@n)
+vcapture capture_source 0 pulse({vdd} 0 @CAPTURE@n 100p 100p @HIGH@n @PERIOD@n)
 vrelease release_source 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+varmed armed_source 0 pulse(0 {vdd} 10n 100p 100p 1 2)
 vlow low_source 0 0
-vrro1 rro1_source 0 pulse(0 {vdd} 31n 100p 100p 34.9n 70n)
-vrro2 rro2_source 0 pulse(0 {vdd} 47n 100p 100p 64.9n 130n)
-xclk clk clk_source vdd_drive 0 sg13g2_buf_4
+vrro1 rro1_source 0 pwl(@RRO1@)
+vrro2 rro2_source 0 pwl(@RRO2@)
+* The two clock pins are driven by copies of the core's domain clock driver,
+* which inverts, on the bench source, as the core drives them in the IP.
+xclk clk_source clk_inverted clk_buffered clk vdd_drive 0 reatio_buf
+xcapture capture_source capture_inverted capture_buffered capture_clk vdd_drive 0 reatio_buf
 xrelease release release_source vdd_drive 0 sg13g2_buf_1
+xarmed armed_in armed_source vdd_drive 0 sg13g2_buf_1
 xlow low low_source vdd_drive 0 sg13g2_buf_1
 xrro1 rro1 rro1_source vdd_drive 0 sg13g2_buf_1
 xrro2 rro2 rro2_source vdd_drive 0 sg13g2_buf_1
 
 xdut @CONNECTIONS@ @BLOCK@
+@LOADS@
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 klu
 .save i(vlogic)
 .tran 10p @STOP@n 0 @STEP@
 
@@ -109,6 +181,36 @@ quit 0
 }]
 }
 
+# PWL points of a reference, in ns: two edges, then half periods from edge 2
+proc ::reatio::logic_current::reference {first fall second half stop} {
+    set points [list 0 0]
+    set level 0
+    foreach edge [list $first $fall] {
+        lappend points [format %.4fn $edge] $level [format %.4fn [expr {$edge + 0.1}]] [expr {1 - $level}]
+        set level [expr {1 - $level}]
+    }
+    set time $second
+    while {$time < $stop + $half} {
+        lappend points [format %.4fn $time] $level [format %.4fn [expr {$time + 0.1}]] [expr {1 - $level}]
+        set level [expr {1 - $level}]
+        set time [expr {$time + $half}]
+    }
+    return [join [lmap {time value} $points {expr {$value ? "$time {vdd}" : "$time 0"}}]]
+}
+
+# PWL points of a reference that runs freely from its first rising edge
+proc ::reatio::logic_current::pulses {first half stop} {
+    set points [list 0 0]
+    set level 0
+    set time $first
+    while {$time < $stop + $half} {
+        lappend points [format %.4fn $time] $level [format %.4fn [expr {$time + 0.1}]] [expr {1 - $level}]
+        set level [expr {1 - $level}]
+        set time [expr {$time + $half}]
+    }
+    return [join [lmap {time value} $points {expr {$value ? "$time {vdd}" : "$time 0"}}]]
+}
+
 # start one deck in the background
 proc ::reatio::logic_current::start {block q1_mhz header netlist dir} {
     file mkdir $dir
@@ -123,9 +225,12 @@ proc ::reatio::logic_current::start {block q1_mhz header netlist dir} {
 # wait for one deck and return its current in uA
 proc ::reatio::logic_current::finish {block pipe dir} {
     set status [catch {read $pipe; close $pipe} message]
-    set channel [open [file join $dir $block.log] r]
-    set log [read $channel]
-    close $channel
+    set log {}
+    if {[file readable [file join $dir $block.log]]} {
+        set channel [open [file join $dir $block.log] r]
+        set log [read $channel]
+        close $channel
+    }
     if {$status || ![regexp -line {^block_ua = (\S+)$} $log -> current]} {
         error "ngspice failed on $block: $message"
     }
@@ -136,14 +241,18 @@ proc ::reatio::logic_current::finish {block pipe dir} {
     return $current
 }
 
-# four domains and the sequencer
-# Run the two decks side by side, one thread each, to halve the wall time.
+# four domains, the shared counter, the sequencer and the reference gates
+# Run two decks side by side, one thread each, to halve the wall time.
 proc ::reatio::logic_current::total {q1_mhz header netlist dir} {
     set domain_pipe [start reatio_domain $q1_mhz $header $netlist $dir]
-    set sequencer_pipe [start reatio_sequencer $q1_mhz $header $netlist $dir]
+    set other_pipe [start reatio_sequencer $q1_mhz $header $netlist $dir]
+    set sequencer [finish reatio_sequencer $other_pipe $dir]
+    set other_pipe [start reatio_counter $q1_mhz $header $netlist $dir]
+    set counter [finish reatio_counter $other_pipe $dir]
+    set other_pipe [start reatio_gate $q1_mhz $header $netlist $dir]
+    set gate [finish reatio_gate $other_pipe $dir]
     set domain [finish reatio_domain $domain_pipe $dir]
-    set sequencer [finish reatio_sequencer $sequencer_pipe $dir]
-    return [list [expr {4 * $domain + $sequencer}] $domain $sequencer]
+    return [list [expr {4 * $domain + $counter + $sequencer + $gate}] $domain $sequencer $counter $gate]
 }
 
 # command line: logic_current.tcl [q1 MHz] [run folder]
@@ -161,8 +270,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $result
         exit 1
     }
-    lassign $result total domain sequencer
+    lassign $result total domain sequencer counter gate
     puts "domain_ua = $domain"
+    puts "counter_ua = $counter"
     puts "sequencer_ua = $sequencer"
+    puts "gate_ua = $gate"
     puts "logic_ua = $total"
 }

@@ -1,29 +1,46 @@
 `timescale 1ns / 1ps
 
-// Reatio logic under d_cosim
+// Reatio switched-rail logic under d_cosim
 
 module reatio_cosim (
-    input  logic en,
-    input  logic rail_good,
-    input  logic fine,
+    input  logic arst_n,
     input  logic clk,
+    input  logic fine,
     input  logic q1,
     input  logic q2,
+    input  logic q1b,
+    input  logic q2b,
     input  logic rro1,
     input  logic rro2,
-    output logic ref_en,
     output logic stop,
     output logic done
 );
 
   logic [15:0] r1;
   logic [15:0] r2;
+  logic        start = 1'b1;
+  logic        reset_n;
 
-  reatio_logic core (
-      .en(en), .rail_good(rail_good), .fine(fine), .clk(clk),
-      .q1(q1), .q2(q2), .rro1(rro1), .rro2(rro2),
-      .ref_en(ref_en), .stop(stop), .done(done), .r1(r1), .r2(r2)
+  // Hold the reset unknown for the first picosecond, so that the logic sees a
+  // falling edge on it. The clock is gated off while the reset is low, so no
+  // clock edge would reset the clk domain at power-up.
+  initial #0.001 start = 1'b0;
+
+  assign reset_n = start ? 1'bx : arst_n;
+
+  reatio_ctrl core (
+      .arst_n(reset_n), .fine(fine), .clk(clk),
+      .q1(q1), .q2(q2), .q1b(q1b), .q2b(q2b), .rro1(rro1), .rro2(rro2),
+      .stop(stop), .done(done), .r1(r1), .r2(r2)
   );
+
+  // Report when the last of the four domains has armed, which opens the
+  // reference gates, so that the bench takes the same reference edges.
+  logic all_armed;
+  assign all_armed = &core.armed;
+  always @(posedge all_armed) begin
+    $display("cosim armed %e", $realtime * 1.0e-9);
+  end
 
   // Report the codes 1 ps after done rises, when the code registers that share
   // its clock have settled too.

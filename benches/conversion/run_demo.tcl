@@ -15,14 +15,17 @@ if {[catch {::reatio::cosim::compile $run_dir} message]} {
     exit 1
 }
 
-# run the deck beside the kit's ngspice setup
-foreach file {cosim_demo.sp reatio_cosim.inc} {
-    file copy -force [file join $here $file] $run_dir
+# Run the deck where it lies, so that its include of the generated ports file
+# resolves, with the kit's ngspice setup and the compiled logic in the run folder.
+set ports [file join $root build logic reatio_cosim_ports.spice]
+if {![file readable $ports]} {
+    puts stderr "$ports is missing, run make logic first"
+    exit 1
 }
 file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $run_dir
 cd $run_dir
 puts "running cosim_demo.sp"
-set status [catch {exec ngspice -b cosim_demo.sp -o cosim_demo.log} message]
+set status [catch {exec ngspice -b [file join $here cosim_demo.sp] -o cosim_demo.log} message]
 set log [read [set channel [open cosim_demo.log r]]]
 close $channel
 if {$status} {

@@ -4,16 +4,17 @@
 
 module reatio_logic_tb;
 
-  logic        en = 1'b0;
-  logic        rail_good = 1'b0;
+  logic        en;
+  logic        rail_good;
   logic        fine = 1'b0;
   logic        clk = 1'b0;
   logic        cro;
   logic        q1;
   logic        q2;
+  logic        q1b;
+  logic        q2b;
   logic        rro1;
   logic        rro2;
-  logic        ref_en;
   logic        stop;
   logic        done;
   logic [15:0] r1;
@@ -26,6 +27,18 @@ module reatio_logic_tb;
   // host clock, 50 MHz
   always #10 clk = ~clk;
 
+  // Leave en and rail_good unknown for the first nanosecond and then drive
+  // them low, as at power-up. The host clock is gated off while they are low,
+  // so this falling edge is what resets the clk domain, and at time 0 it would
+  // race the logic's own processes.
+  initial begin
+    en = 1'bx;
+    rail_good = 1'bx;
+    #1;
+    en = 1'b0;
+    rail_good = 1'b0;
+  end
+
   // rail-good follows en
   always @(posedge en) begin
     #20;
@@ -37,30 +50,39 @@ module reatio_logic_tb;
     if (!en) rail_good = 1'b0;
   end
 
-  // rings and prescaler
-  reatio_ring_model #(.PARK(1'b0)) cro_ring  (.enable(en & rail_good & ~stop), .out(cro));
-  reatio_ring_model #(.PARK(1'b1)) rro1_ring (.enable(ref_en), .out(rro1));
-  reatio_ring_model #(.PARK(1'b1)) rro2_ring (.enable(ref_en), .out(rro2));
-  reatio_johnson prescaler (.cro(cro), .q1(q1), .q2(q2));
+  // rings and prescaler, all started by en and rail_good and parked by stop
+  logic ring_enable;
+
+  assign ring_enable = en & rail_good & ~stop;
+
+  reatio_ring_model cro_ring  (.enable(ring_enable), .out(cro));
+  reatio_ring_model rro1_ring (.enable(ring_enable), .out(rro1));
+  reatio_ring_model rro2_ring (.enable(ring_enable), .out(rro2));
+  reatio_johnson prescaler (.cro(cro), .enable(ring_enable), .q1(q1), .q2(q2), .q1b(q1b), .q2b(q2b));
 
   reatio_logic dut (
       .en(en), .rail_good(rail_good), .fine(fine), .clk(clk),
-      .q1(q1), .q2(q2), .rro1(rro1), .rro2(rro2),
-      .ref_en(ref_en), .stop(stop), .done(done), .r1(r1), .r2(r2)
+      .q1(q1), .q2(q2), .q1b(q1b), .q2b(q2b), .rro1(rro1), .rro2(rro2),
+      .stop(stop), .done(done), .r1(r1), .r2(r2)
   );
 
-  // watch output rules
-  always @(ref_en, stop) begin
-    #0.001;
-    if (ref_en === 1'b1 && stop === 1'b1) begin
-      failures++;
-      $display("error at %0.3f us: ref_en and stop both high", $realtime / 1000.0);
-    end
+  // record when each domain arms and when each reference rises
+  real armed_time [4];
+  real rro1_rise = 0.0;
+  real rro2_rise = 0.0;
+
+  for (genvar i = 0; i < 4; i++) begin : arming
+    always @(posedge dut.ctrl.armed[i]) armed_time[i] = $realtime;
   end
+
+  always @(posedge rro1) if (rro1_rise == 0.0) rro1_rise = $realtime;
+  always @(posedge rro2) if (rro2_rise == 0.0) rro2_rise = $realtime;
+
+  // watch output rules
 
   always @(r1, r2, done) begin
     #0.001;
-    if (done !== 1'b1 && (r1 !== 16'd0 || r2 !== 16'd0)) begin
+    if (en !== 1'bx && done !== 1'b1 && (r1 !== 16'd0 || r2 !== 16'd0)) begin
       failures++;
       $display("error at %0.3f us: codes %0d %0d while done is low", $realtime / 1000.0, r1, r2);
     end
@@ -79,13 +101,15 @@ module reatio_logic_tb;
   task automatic power_up();
     en = 1'b1;
     en_time = $realtime;
+    rro1_rise = 0.0;
+    rro2_rise = 0.0;
   endtask
 
   // lower en and check that every output is forced low
   task automatic power_down(string name, real low_time);
     en = 1'b0;
     #1;
-    if ({ref_en, stop, done, r1, r2} !== 35'd0) begin
+    if ({stop, done, r1, r2} !== 34'd0) begin
       failures++;
       $display("error in %s: outputs not cleared with en low", name);
     end
@@ -144,6 +168,51 @@ module reatio_logic_tb;
     fine = fine_mode;
     power_up();
     check(name, fine_mode, cro_period, rro1_period, rro2_period, 1'b0, 0.0);
+    power_down(name, 500.0);
+  endtask
+
+  // Put the first edge of each reference between the first and the last
+  // domain's arming, which lie up to one q1 period apart. The arming times
+  // come from a first conversion that starts at the same clk phase.
+  task automatic edge_during_arming(string name, real cro_period, real rro1_period,
+                                    real rro2_period);
+    real   first;
+    real   last;
+    bit    placed;
+    string verdict;
+
+    set_rings(cro_period, rro1_period, rro2_period);
+    fine = 1'b0;
+    @(posedge clk) #3;
+    power_up();
+    check({name, "_first"}, 1'b0, cro_period, rro1_period, rro2_period, 1'b0, 0.0);
+    first = armed_time[0];
+    last = armed_time[0];
+    foreach (armed_time[i]) begin
+      if (armed_time[i] < first) first = armed_time[i];
+      if (armed_time[i] > last) last = armed_time[i];
+    end
+    first -= en_time;
+    last -= en_time;
+    power_down(name, 500.0);
+
+    // the rings start when rail_good rises, 20 ns after en
+    rro1_ring.start_delay = first + (last - first) / 3.0 - 20.0;
+    rro2_ring.start_delay = first + 2.0 * (last - first) / 3.0 - 20.0;
+    @(posedge clk) #3;
+    power_up();
+    check(name, 1'b0, cro_period, rro1_period, rro2_period, 1'b0, 0.0);
+    first = armed_time[0];
+    last = armed_time[0];
+    foreach (armed_time[i]) begin
+      if (armed_time[i] < first) first = armed_time[i];
+      if (armed_time[i] > last) last = armed_time[i];
+    end
+    placed = rro1_rise > first && rro1_rise < last && rro2_rise > first && rro2_rise < last;
+    verdict = placed ? "placed" : "FAIL, edges not between the armings";
+    $display("case %s: domains armed from %0.3f to %0.3f ns after en, rro1 rose at %0.3f, rro2 at %0.3f, %s",
+             name, first - en_time, last - en_time, rro1_rise - en_time, rro2_rise - en_time, verdict);
+    if (!placed) failures++;
     power_down(name, 500.0);
   endtask
 
@@ -217,6 +286,12 @@ module reatio_logic_tb;
 
     // recover after a timeout
     conversion("after_timeout", 1'b0, 1.6667, 70.0, 130.0);
+
+    // Pass a reference edge while the domains arm. These two period sets give
+    // errors of 2.3 and 1.7 counts when each domain takes its references from
+    // its own arming rather than from the last one.
+    edge_during_arming("edge_during_arming_a", 2.4419, 61.37, 151.93);
+    edge_during_arming("edge_during_arming_b", 2.4419, 95.0, 180.0);
 
     $display("cases run %0d", cases);
     $display("failures = %0d", failures);

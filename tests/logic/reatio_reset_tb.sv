@@ -4,16 +4,17 @@
 
 module reatio_reset_tb;
 
-  logic        en = 1'b0;
-  logic        rail_good = 1'b0;
+  logic        en;
+  logic        rail_good;
   logic        fine = 1'b0;
   logic        clk = 1'b0;
   logic        cro;
   logic        q1;
   logic        q2;
+  logic        q1b;
+  logic        q2b;
   logic        rro1;
   logic        rro2;
-  logic        ref_en;
   logic        stop;
   logic        done;
   logic [15:0] r1;
@@ -24,28 +25,43 @@ module reatio_reset_tb;
   // host clock, 50 MHz
   always #10 clk = ~clk;
 
-  reatio_ring_model #(.PARK(1'b0)) cro_ring  (.enable(en & rail_good & ~stop), .out(cro));
-  reatio_ring_model #(.PARK(1'b1)) rro1_ring (.enable(ref_en), .out(rro1));
-  reatio_ring_model #(.PARK(1'b1)) rro2_ring (.enable(ref_en), .out(rro2));
-  reatio_johnson prescaler (.cro(cro), .q1(q1), .q2(q2));
+  // Leave en and rail_good unknown for the first nanosecond and then drive
+  // them low, as at power-up. The host clock is gated off while they are low,
+  // so this falling edge is what resets the clk domain, and at time 0 it would
+  // race the logic's own processes.
+  initial begin
+    en = 1'bx;
+    rail_good = 1'bx;
+    #1;
+    en = 1'b0;
+    rail_good = 1'b0;
+  end
+
+  logic ring_enable;
+
+  assign ring_enable = en & rail_good & ~stop;
+
+  reatio_ring_model cro_ring  (.enable(ring_enable), .out(cro));
+  reatio_ring_model rro1_ring (.enable(ring_enable), .out(rro1));
+  reatio_ring_model rro2_ring (.enable(ring_enable), .out(rro2));
+  reatio_johnson prescaler (.cro(cro), .enable(ring_enable), .q1(q1), .q2(q2), .q1b(q1b), .q2b(q2b));
 
   reatio_logic dut (
       .en(en), .rail_good(rail_good), .fine(fine), .clk(clk),
-      .q1(q1), .q2(q2), .rro1(rro1), .rro2(rro2),
-      .ref_en(ref_en), .stop(stop), .done(done), .r1(r1), .r2(r2)
+      .q1(q1), .q2(q2), .q1b(q1b), .q2b(q2b), .rro1(rro1), .rro2(rro2),
+      .stop(stop), .done(done), .r1(r1), .r2(r2)
   );
 
   // count unknown bits of the outputs and of the switched-rail outputs
   task automatic count_unknown(string point);
-    logic [69:0] outputs;
+    logic [67:0] outputs;
     int          unknown;
 
-    outputs = {ref_en, stop, done, r1, r2,
-               dut.ctrl_ref_en, dut.ctrl_stop, dut.ctrl_done, dut.ctrl_r1, dut.ctrl_r2};
+    outputs = {stop, done, r1, r2, dut.ctrl_stop, dut.ctrl_done, dut.ctrl_r1, dut.ctrl_r2};
     unknown = 0;
     foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown++;
     unknown_outputs += unknown;
-    $display("check %s: %0d unknown of 70", point, unknown);
+    $display("check %s: %0d unknown of 68", point, unknown);
   endtask
 
   initial begin

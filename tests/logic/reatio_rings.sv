@@ -3,7 +3,7 @@
 // Behavioural rings and prescaler
 
 module reatio_ring_model #(
-    parameter bit PARK = 1'b1
+    parameter bit PARK = 1'b0
 ) (
     input  logic enable,
     output logic out
@@ -36,20 +36,36 @@ module reatio_ring_model #(
 
 endmodule
 
+// Johnson divide-by-four with four phase drivers, all low while parked
 module reatio_johnson (
     input  logic cro,
+    input  logic enable,
     output logic q1,
-    output logic q2
+    output logic q2,
+    output logic q1b,
+    output logic q2b
 );
 
+  logic first;
+  logic second;
+
   initial begin
-    q1 = 1'b0;
-    q2 = 1'b0;
+    first  = 1'b0;
+    second = 1'b0;
   end
 
-  always @(posedge cro) begin
-    q1 <= ~q2;
-    q2 <= q1;
-  end
+  always @(posedge cro or negedge enable)
+    if (!enable) begin
+      first  <= 1'b0;
+      second <= 1'b0;
+    end else begin
+      first  <= ~second;
+      second <= first;
+    end
+
+  assign q1  = first;
+  assign q2  = second;
+  assign q1b = enable & ~first;
+  assign q2b = enable & ~second;
 
 endmodule

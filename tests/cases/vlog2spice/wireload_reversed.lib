@@ -1,0 +1,44 @@
+/* the tables of wireload.lib with their points and ranges in reverse order */
+library (wireload) {
+  capacitive_load_unit (1,pf);
+  default_wire_load_mode : "top";
+  default_wire_load : "short";
+  default_wire_load_selection : "by_area";
+  wire_load ("long") {
+    capacitance : 0.0003;
+    slope : 20;
+    fanout_length (3, 90);
+    fanout_length (1, 30);
+  }
+  wire_load ("short") {
+    capacitance : 0.0002;
+    slope : 5;
+    fanout_length (3, 40);
+    fanout_length (1, 10);
+  }
+  wire_load_selection ("by_area") {
+    wire_load_from_area (20, 100, "long");
+    wire_load_from_area (0, 20, "short");
+  }
+  cell (sg13g2_nand2_1) {
+    area : 6;
+    pin (Y) {
+      direction : "output";
+    }
+    pin (B) {
+      direction : "input";
+    }
+    pin (A) {
+      direction : "input";
+    }
+  }
+  cell (sg13g2_inv_1) {
+    area : 5;
+    pin (Y) {
+      direction : "output";
+    }
+    pin (A) {
+      direction : "input";
+    }
+  }
+}
