@@ -1,0 +1,225 @@
+Oscillator core layout
+======================
+
+The three ring oscillators are drawn by one Magic Tcl script, ``layout/osc.tcl``. Each ring with its output buffer is its own cell, and the core cell ``reatio_osc`` places them side by side with the compared ring between the two references. The devices come from the PDK's Magic generators, and the script wires them by coordinates. It writes ``build/layout/reatio_osc.gds``, which holds the four cells and their device cells.
+
+.. image:: layout.png
+
+Floorplan
+---------
+
+Every cell is a slice of one row, 21 um high. A 1.2 um Metal1 vss rail runs along the bottom and a vdd rail along the top. The n-well covers the row from 8.5 um up to the top. The slices abut, so the core has one n-well, one vdd strap and one vss strap. Substrate ties sit under the vss rail and n-well ties under the vdd rail, one 1 um tie every 10 um.
+
+In every stage the pull-downs sit just below the n-well edge and the pull-ups just above it. The gates run in poly straight across the gap between them, and the drains in Metal1. Three Metal2 tracks, 0.9 um apart, cross the gap and carry the nodes from stage to stage. Every stage of a ring has the same orientation, and a dummy stage closes each end of every ring. A dummy has every terminal on its rail, so LVS drops it.
+
+=============  ======  ========  ===========  =======================================================
+Cell           Width   Height    Area         Contents from left to right
+=============  ======  ========  ===========  =======================================================
+reatio_rro1    72.0    21.0      1512 um²     dummy, buffer, nine MOS-capacitor stages, dummy
+reatio_cro     34.0    21.0      714 um²      dummy, buffer, NAND2, four inverters, dummy
+reatio_rro2    144.6   21.0      3037 um²     buffer, NAND2, dummy, three thyristor cells, bias generator, three cells, dummy
+reatio_osc     250.6   21.0      5263 um²     reatio_rro1, reatio_cro, reatio_rro2
+=============  ======  ========  ===========  =======================================================
+
+Widths and heights are in um.
+
+Matching
+--------
+
+Each ring is folded. Its stages are placed in the order 0, n, 1, n - 1, 2 and so on, so every node spans at most two stages and the feedback node is no longer than a stage-to-stage node. This keeps the load of every stage alike and avoids one long return wire.
+
+The compared ring has one slot pitch of 3.4 um, set by the 1.64 um TopMetal1 width and space of the MIM top plates, which stand in one row above the pull-ups. The four inverters are identical and every stage node carries one 1.5 um MIM. The MIM row has a dummy MIM at each end, and all MIMs share one vss plate. A MIM reaches its node through a short TopMetal1 tab and a via stack on the top track. A node on a lower track is lifted to that stack on Metal3, which keeps every tab to the same length.
+
+The nine MOS-capacitor stages are identical. Each carries its NMOS capacitor below the logic and its PMOS capacitor above it, with both gates on the stage output. The NMOS plates reach vdd on Metal3 and the PMOS plates reach vss on Metal4, so the gap stays free for the node tracks.
+
+The six thyristor cells are identical, in one row and one orientation, with the bias generator and its diode between the third and the fourth cell. A dummy cell with its own MIM closes each end of the row. Each cell carries its 10.1 um MIM over its own devices, with the via stack to its output in a column at its right edge. The bias line runs on Metal2 under all six cells. The two rppd resistors lie in two rows under the left half of the row, below the pull-downs.
+
+Generator settings
+------------------
+
+A few settings of the PDK's generators differ from their defaults. You need them when you change a size.
+
+- The MIM generator refuses a side under 2 um and insets its top contact by 0.2 um. The compared ring's 1.5 um MIM is drawn with ``wmin`` and ``lmin`` of 1.14 um, the MIM.a width, and with no inset, because it gets no TopVia1 cut otherwise.
+- The resistors are drawn with ``bar 0`` and no guard ring. Magic then writes them without EXTBlock (111/0) and without pSD (14/0), so the script adds both, 0.18 um around each resistor's poly, with KLayout after Magic has written the GDS.
+- The MOS devices are drawn without their own vias and gate contacts. The script adds the contacts in the gap.
+
+Every size is a variable at the top of the script. The sizes follow the xschem cells, which were changed while the layout was drawn (the thyristor cell's MIM from 10.8 um to 10.1 um, and the lengths of its current source and of the bias diode from 0.5 um to 1 um), and the script follows the cells as netlisted by ``make cells``.
+
+Wiring capacitance
+------------------
+
+The figures below come from the extracted layout, ``signoff extract`` on each cell (``build/extracted/CELL.spice``). Each is the sum of the extracted wiring capacitors on the node, to ground and to every other net. Device capacitance, including the MIM and MOS capacitors themselves, is not included. The schematic estimates are 1 fF on a stage node and 2 fF on the node that returns to the enable stage.
+
+=============  ====================  =========  ========================================================
+Cell           Total wiring          Ring node  Stage nodes
+=============  ====================  =========  ========================================================
+reatio_cro     22.2 fF               4.03 fF    n0 4.15, n1 3.66, n2 3.09, n3 3.43 fF
+reatio_rro1    111.2 fF              11.4 fF    y1 to y8 10.2 to 11.3 fF
+reatio_rro2    134.2 fF              6.7 fF     x1 10.9, x2 8.2, x3 8.3, x4 12.3, x5 10.0, x6 9.3 fF
+reatio_osc     266.7 fF (pex row)    as above   as in the ring cells
+=============  ====================  =========  ========================================================
+
+The compared ring's nodes carry 3 to 4 fF of wiring against a stage node of about 15 fF, three to four times the schematic estimate, so the extracted ring runs slower than the schematic one. About half of it is the MIM's TopMetal1 plate and tab over its Metal5 plate, and the rest the tracks, the drain lines and the gate poly. In the references the wiring is 4 to 7% of the node (about 160 fF of MIM per thyristor node, and the two MOS capacitors per MOS-capacitor node). The RRO2 bias line carries 18.8 fF and the RRO2 en line 10.6 fF. Both are static.
+
+Running
+-------
+
+Draw the core and build the LVS schematics::
+
+    make layout lvs-netlists
+
+``make layout`` runs ``magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/osc.tcl`` and needs ``PYTHON_EXE`` with the klayout module. It prints Magic's own DRC count for each cell, for information only. The LVS schematic of each cell, ``build/lvs/CELL.spice``, holds every subcircuit below the cell, from ``build/cells`` and ``netlist``, with the ``cw_`` wire estimates left out.
+
+Check the core the way sign-off does, and measure the project's own rules::
+
+    signoff run signoff/oscillators.toml --only drc,lvs,pex
+    signoff extract signoff/oscillators.toml reatio_osc
+    $PYTHON_EXE layout/rules.py build/layout/reatio_osc.gds --top reatio_osc
+
+Draw the picture above again with ``make layout-picture``.
+
+These were run on the layout as committed. Each result is for the extracted layout.
+
+===================================  ===============================================
+Check                                Result
+===================================  ===============================================
+PDK DRC deck (reatio_osc)            0 errors
+``layout/rules.py`` (reatio_osc)     0 LU.b and 0 wide-metal spacing violations
+LVS reatio_osc                       match
+LVS reatio_cro, rro1, rro2           match, each extracted as a cell of its own
+Magic DRC                            0 in reatio_cro and reatio_rro1, 8 MIM.e marks on the two dummy MIMs of reatio_rro2, which the PDK deck does not report
+===================================  ===============================================
+
+The ring cells are checked with a configuration under ``build/`` that lists them as cells, because ``signoff/oscillators.toml`` lists the core alone.
+
+Planted fault
+-------------
+
+``tests/faults/substrate_ties.patch`` leaves the substrate-tie strap out of every ring. On a patched copy the rule script reports 95 LU.b violations (no substrate tie), the PDK deck reports 98 LU.b errors, and LVS fails because the NMOS bodies lie on an untied substrate. The fault entry in ``signoff/oscillators.toml`` expects the LVS failure.
+
+Layout rule checks
+------------------
+
+Two rules of the PDK are measured on the oscillator GDS by a script of the project's own, ``layout/rules.py``, besides the PDK's DRC in sign-off. The script works from the rule text of the SG13G2 Layout Rules (section 4.2 for the derived layers, sections 5.16, 5.17 and 5.25 for the metals, section 7.2.2 for the ties) and not from the PDK's DRC deck. It reads the GDS with KLayout's Python module, flattens the top cell and measures with flat region operations.
+
+Running the checks
+~~~~~~~~~~~~~~~~~~
+
+Run the script on a GDS, naming the top cell when the file holds more than one::
+
+    $PYTHON_EXE layout/rules.py build/layout/reatio_osc.gds --top reatio_osc --report build/layout/reatio_osc.rules.txt
+
+``make rules`` runs exactly this line, and ``make rules-test`` runs the tests. The script prints the polygon count of every layer it reads, then one line for each rule with its violation count and its worst place in um. The last lines are the figures:
+
+::
+
+    wide_space_violations_metal1 = 1
+    ...
+    wide_space_violations_topmetal2 = 1
+    lub_violations = 1
+    wide_space_violations = 4
+
+``wide_space_violations`` is the sum over the six metals. The report file lists every violation with its value and place, followed by the same figures.
+
+===========  ==========================================================================
+Exit status  Meaning
+===========  ==========================================================================
+0            every rule is met
+1            at least one violation
+2            the check could not run, and no figure is printed
+===========  ==========================================================================
+
+Status 2 is given for a missing file, a file that does not start with a GDSII header record, a GDS that KLayout cannot read (a truncated one, for example), a missing top cell, a file with several top cells and no ``--top``, and a top cell with no shape on any layer that the rules use.
+
+Layers
+~~~~~~
+
+Only the drawing datatypes are read, so pin shapes (datatype 2) do not count as metal.
+
+===========  ===========  ==================================================
+Layer        GDS          Use
+===========  ===========  ==================================================
+Activ        1/0          active area
+nSD          7/0          N+ implant where drawn (rhigh only)
+nSD.block    7/21         removes the default N+ implant
+pSD          14/0         P+ implant
+NWell        31/0         n-well
+PWell        46/0         p-well where drawn
+PWell.block  46/21        removes the default p-well
+Metal1-5     8, 10, 30,   metals, datatype 0
+             50, 67
+TopMetal2    134/0        top metal
+===========  ===========  ==================================================
+
+The derived layers follow section 4.2. PWell is everything outside NWell and PWell.block, plus drawn PWell. N+ Activ is Activ outside pSD and nSD.block, plus Activ under drawn nSD. A substrate tie is Activ under pSD inside PWell. A P+ Activ in an n-well or a pSD shape without Activ is therefore not a tie. Magic writes every diffusion as Activ 1/0, puts pSD 14/0 around P+ diffusion and writes no N+ implant layer, which matches these definitions.
+
+LU.b
+~~~~
+
+Every part of an N+ Activ in PWell must lie within 20 um of a substrate tie. The ties are grown by 20 um with a 360-vertex polygon whose vertices lie on or inside the circle, and any N+ Activ left outside is a violation. Each N+ area with a part outside counts once. The worst place is the point of that part farthest from the nearest tie, and its distance is given. A layout with N+ Activ in PWell and no tie at all reports every such area with the words ``no substrate tie``. Because the grown polygon lies inside the circle, an N+ corner within 2 nm of 20 um on a diagonal can be flagged.
+
+Wide-metal spacing
+~~~~~~~~~~~~~~~~~~
+
+A space below the rule is flagged where a line wider than the rule's width faces another line over a parallel run longer than the rule's run. The other line can be narrow or wide, and it can be part of the same polygon.
+
+=======  ==========  ========  ===================  ==============
+Rule     Metal       Space     Line wider than      Run above
+=======  ==========  ========  ===================  ==============
+M1.e     Metal1      0.22 um   0.3 um               1 um
+M1.f     Metal1      0.6 um    10 um                10 um
+Mn.e     Metal2-5    0.24 um   0.39 um              1 um
+Mn.f     Metal2-5    0.6 um    10 um                10 um
+TM2.bR   TopMetal2   5 um      5 um                 50 um
+=======  ==========  ========  ===================  ==============
+
+The wide parts of a metal are found by shrinking it by half the width and growing it back, so a line of exactly the width is not wide. The merged metal is then space-checked at the rule's space with projection metrics, which returns the facing parts of the two edges. A pair counts when the longest stretch of either edge that lies on the outline of a wide part is longer than the run. A space of exactly the rule value passes. Each flagged edge pair is one violation, and a space that breaks both the .e and the .f rule of one metal counts once under each. The minimum spaces (M1.b and its neighbours), the 45-degree rules and the exemption of TM2.bR inside inductor regions are not part of this check, so the script checks TopMetal2 in an inductor as well.
+
+Test cases
+~~~~~~~~~~
+
+``tests/cases/rules/make_layouts.py`` writes the test layouts into a folder that you name, and ``tests/rules.test`` writes them into ``build/tests/rules`` and runs the script on each. Every case is its own cell, placed 80 um from its neighbours so that no tie reaches another case. One case of the clean layout and one of the violation layout are rotated by 90 degrees.
+
+=============  ===================================================================================
+Layout         Contents
+=============  ===================================================================================
+clean          N+ at 19.5 um from a tie along an axis and 19.4 um on a diagonal, M1 at 0.22 um and
+               Metal2 to Metal5 at 0.24 um beside wide lines, 12 um squares at 0.6 um on every
+               metal, TopMetal2 at 5 um beside a 6 um line over 60 um
+violations     N+ from 20.5 um to 21 um of its tie, next to a P+ Activ in an n-well and a bare pSD shape,
+               M1 at 0.20 um and M3 at 0.22 um beside wide lines, 12 um Metal2 squares at 0.5 um,
+               TopMetal2 at 4.5 um beside a 6 um line over 60 um
+every_metal    one .e and one .f violation on each of Metal1 to Metal5, and one TM2.bR
+scope          0.30 um and 0.39 um lines at 0.20 and 0.22 um, wide M1 pairs with runs of 0.8 and
+               1.0 um, 12 um Metal2 squares with a 9 um run, 10 um Metal2 lines at 0.5 um,
+               TopMetal2 with a 40 um run and with 5 um lines, TopMetal1 at 2 um, a Metal1 pin
+               shape without metal, N+ in an n-well far from any tie
+wide_pairs     both lines wide (M1 at 0.20 um, 12 um Metal2 squares at 0.5 um, 6 um TopMetal2
+               at 4.5 um), and a 12 um Metal2 line beside a 0.2 um line at 0.5 um
+order_a/b      N+ ending 21 um and 22.6 um from its tie, M1 at 0.21 and 0.20 um, in swapped places and order
+straddle       N+ from 18 um to 22 um of its tie
+no_ties        one N+ transistor and no tie
+two_tops       two top cells, one with an M1 violation
+empty          a top cell with one GatPoly shape
+=============  ===================================================================================
+
+The table below compares the script with the PDK's DRC deck on the same layouts. The script was run as ``$PYTHON_EXE layout/rules.py build/rules_cases/NAME.gds`` and the deck as ``klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc -rd input=NAME.gds -rd report=NAME.lyrdb -rd log=NAME.log -rd threads=1`` with its default tables and absolute paths, because the deck writes a relative report path into the folder of the input. Only the deck's results on these rules are listed, and the deck gave no other result except Pin.e on the pin shape of the scope layout.
+
+===========  ========  ==========================  ================================  ========  ========
+Layout       LU.b      Wide spacing, by metal      PDK deck                          Script    Deck
+                       (M1 M2 M3 M4 M5 TM2)                                          time      time
+===========  ========  ==========================  ================================  ========  ========
+clean        0         0 (0 0 0 0 0 0)             none                              0.19 s    5.9 s
+violations   1         4 (1 1 1 0 0 1)             LU.b 1, M1.e 1, M3.e 1, TM2.bR 1  0.16 s    5.6 s
+every_metal  0         11 (2 2 2 2 2 1)            M1.e to M5.e 1 each, TM2.bR 1     0.16 s    5.1 s
+scope        0         0 (0 0 0 0 0 0)             none                              0.15 s    5.3 s
+wide_pairs   0         4 (1 2 0 0 0 1)             M2.f 1                            0.15 s    5.0 s
+order_a      2         2 (2 0 0 0 0 0)             LU.b 2, M1.e 2                    0.15 s    5.5 s
+order_b      2         2 (2 0 0 0 0 0)             LU.b 2, M1.e 2                    0.15 s    5.2 s
+straddle     1         0                           none                              0.15 s    5.5 s
+no_ties      1         0                           LU.b 1                            0.15 s    5.1 s
+===========  ========  ==========================  ================================  ========  ========
+
+The times are wall times on one core, and the script's time is mostly the start of Python and KLayout. The worst places in order_a and order_b are 22.627 um and 0.200 um in both orders. The two_tops and empty layouts, a missing file, a text file named ``.gds`` and a GDS cut after 300 bytes all end with status 2 and print no figure.
+
+The script and the deck disagree in two ways, and the script follows the rule text in both. The deck misses every pair in which both lines are wide, which is why it reports no .f violation between the 12 um squares and none of the first three pairs of wide_pairs. It finds a wide line beside a narrow one. The deck flags an N+ area for LU.b only when no part of it lies within 20 um of a tie, so it passes the straddle layout, whose far end is 22 um from the tie. The oscillator core's vdd and vss straps are wide lines side by side, so the deck alone does not cover the wide-metal rules there.

@@ -1,0 +1,54 @@
+# Oscillator core layout targets
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/reatio_osc.gds
+LVS_NETLISTS := $(foreach cell,reatio_cro reatio_rro1 reatio_rro2 reatio_osc,build/lvs/$(cell).spice)
+
+CRO_SOURCES := build/cells/reatio_nand2.spice build/cells/reatio_inv.spice build/cells/reatio_ringbuf.spice netlist/cro.sp
+RRO1_SOURCES := build/cells/reatio_mcnand.spice build/cells/reatio_ringbuf.spice netlist/rro1.sp
+RRO2_SOURCES := build/cells/reatio_thyrbias.spice build/cells/reatio_nand2.spice build/cells/reatio_thyr.spice \
+	build/cells/reatio_ringbuf.spice netlist/rro2.sp
+
+.PHONY: layout lvs-netlists layout-picture
+all: layout lvs-netlists
+layout: $(LAYOUT_GDS)
+lvs-netlists: $(LVS_NETLISTS)
+
+# draw the three rings and the core in Magic, then add the resistor EXTBlock
+$(LAYOUT_GDS): layout/osc.tcl
+	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE is not set"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/osc.tcl < /dev/null
+	@test -s $@ || { echo "layout: no $@"; exit 1; }
+
+# LVS schematics: every subcircuit below the cell, without the wire estimates
+build/lvs/reatio_cro.spice: $(CRO_SOURCES)
+	@mkdir -p $(@D)
+	sed '/^cw_/d' $^ > $@
+build/lvs/reatio_rro1.spice: $(RRO1_SOURCES)
+	@mkdir -p $(@D)
+	sed '/^cw_/d' $^ > $@
+build/lvs/reatio_rro2.spice: $(RRO2_SOURCES)
+	@mkdir -p $(@D)
+	sed '/^cw_/d' $^ > $@
+build/lvs/reatio_osc.spice: $(sort $(CRO_SOURCES) $(RRO1_SOURCES) $(RRO2_SOURCES)) netlist/osc.sp
+	@mkdir -p $(@D)
+	sed '/^cw_/d' $^ > $@
+
+# picture of the core for the layout guide, drawn by KLayout in batch
+define LAYOUT_PICTURE
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1], True)
+view.load_layer_props(sys.argv[2])
+view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[3], 1600, 150)
+print(f"layout: wrote {sys.argv[3]}")
+endef
+export LAYOUT_PICTURE
+
+layout-picture: $(LAYOUT_GDS)
+	$(PYTHON_EXE) -c "$$LAYOUT_PICTURE" $(LAYOUT_GDS) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/layout.png
