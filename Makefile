@@ -2,6 +2,9 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# Python with the klayout module, for the layout and the rule checks
+PYTHON_EXE ?= python3
+export PYTHON_EXE
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELL_SOURCES := $(wildcard cells/*.sch)
@@ -25,7 +28,7 @@ clean:
 
 # tests and sign-off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 .PHONY: test unit signoff convert
 unit:
@@ -35,7 +38,7 @@ signoff: all
 	@echo "pending rows:"; cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-test: all unit signoff
+test: all unit rules signoff
 
 convert: all
-	signoff sim signoff/reatio.toml conversion --corner typical
+	signoff sim signoff/reatio.toml convert --corner typical

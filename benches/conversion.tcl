@@ -11,13 +11,18 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+# --codes runs the whole circuit alone, for a quick conversion
+set codes_only [expr {"--codes" in $argv}]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)]} {
         fail "$name is not set"
     }
 }
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
+set temp $env(SIGNOFF_TEMP)
+set process [expr {[info exists env(SIGNOFF_PROCESS)] ? $env(SIGNOFF_PROCESS) : "tt"}]
 set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set env(PDK) ihp-sg13g2
 file copy -force [file join $kit libs.tech ngspice .spiceinit] $dir
@@ -26,25 +31,36 @@ file copy -force [file join $kit libs.tech ngspice .spiceinit] $dir
 set window1 16
 set window2 8
 
-# Keep the maximum step at about a twelfth of the compared ring's stage delay.
+# Take the maximum step as a twelfth of the compared ring's stage delay at this
+# corner, estimated from its typical 1.65 ns period over ten stage delays.
 # REATIO_STEP_SCALE=0.5 halves it for the step-halving check.
-set max_step 10e-12
+set process_factor [dict get {tt 1.0 ss 1.17 ff 0.87 sf 1.01 fs 0.99} $process]
+set cro_estimate [expr {1.65e-9 * $process_factor * exp(-1.3 * ($vdd - 1.2)) * exp(0.002 * ($temp - 27))}]
+set max_step [expr {$cro_estimate / 10.0 / 12.0}]
 if {[info exists env(REATIO_STEP_SCALE)]} {
     set max_step [expr {$max_step * $env(REATIO_STEP_SCALE)}]
 }
+set max_step [format %.3gp [expr {$max_step * 1e12}]]
 set stop_time 9u
 set en_time 20e-9
 
 # compile the logic for d_cosim
-puts "conversion: compiling the logic at corner $env(SIGNOFF_CORNER)"
+puts "conversion: compiling the logic at corner $env(SIGNOFF_CORNER), maximum step $max_step"
 if {[catch {::reatio::cosim::compile $dir} message]} {
     fail $message
 }
 
 # write the deck
+# Take each level from the netlist folder unless the sign-off netlist already
+# defines it, as it does the drawn rings with their extraction.
+set channel [open $env(SIGNOFF_NETLIST) r]
+set signoff_text [read $channel]
+close $channel
 set includes {}
-foreach block {cro rro1 rro2 prescaler power_switch core} {
-    append includes ".include [file join $root netlist $block.sp]\n"
+foreach block {cro rro1 rro2 osc prescaler power_switch core} {
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+reatio_$block\\s" $signoff_text]} {
+        append includes ".include [file join $root netlist $block.sp]\n"
+    }
 }
 set threshold [expr {$vdd / 2.0}]
 set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
@@ -71,15 +87,21 @@ xen en en_source vdd_drive 0 sg13g2_buf_1
 xfine fine fine_source vdd_drive 0 sg13g2_buf_1
 xclk clk clk_source vdd_drive 0 sg13g2_buf_1
 
-* analog core and logic
-xcore en ref_en stop q1 q2 rro1 rro2 vdd_sw rail_good vdd 0 reatio_core
-xlogic en rail_good fine clk q1 q2 rro1 rro2 ref_en stop done vdd_sw vdd 0 reatio_cosim_spice
+* analog core and logic, the four domain clocks metered into the logic
+xcore en stop q1 q2 q1b q2b rro1 rro2 vdd_sw rail_good vdd 0 reatio_core
+vq1 q1 q1_logic 0
+vq2 q2 q2_logic 0
+vq1b q1b q1b_logic 0
+vq2b q2b q2b_logic 0
+xlogic en rail_good fine clk q1_logic q2_logic q1b_logic q2b_logic rro1 rro2 stop done vdd_sw vdd 0 reatio_cosim_spice
 xdone_load done_load done vdd_drive 0 sg13g2_buf_1
 
-* A 1 Tohm shunt on every node lets the operating point converge at the slow corner,
-* where gmin and source stepping both fail on the parked RRO2 bias string.
-.option method=gear reltol=1e-4 rshunt=1e12
-.save v(xcore.cro) v(q1) v(rro1) v(rro2) v(ref_en) v(done) i(vsupply)
+* The whole circuit runs at ngspice's default relative tolerance, 1e-3, in
+* place of the 1e-4 of the block benches: it takes 2.4 times fewer CPU
+* seconds, and the codes and periods agree with a 1e-4 run (design notes).
+.option method=gear reltol=1e-3 klu
+.save v(xcore.cro) v(q1) v(q2) v(q1b) v(q2b) v(rro1) v(rro2) v(done) i(vsupply)
++ i(vq1) i(vq2) i(vq1b) i(vq2b)
 .tran 5p @STOP@ 0 @STEP@
 
 .control
@@ -97,9 +119,15 @@ if done_s <= 0
 end
 let supply_a = 1
 meas tran supply_a avg i(vsupply) from=@EN@ to=$&done_s
+
+* charge into the four domain clock nets, which their drivers take from vdd
+let clock_in = (i(vq1) + abs(i(vq1)) + i(vq2) + abs(i(vq2)) + i(vq1b) + abs(i(vq1b)) + i(vq2b) + abs(i(vq2b))) / 2
+let clock_a = -1
+meas tran clock_a avg clock_in from=@EN@ to=$&done_s
 echo "deck done_s $&done_s"
 echo "deck supply_a $&supply_a"
-wrdata waves.txt v(xcore.cro) v(q1) v(rro1) v(rro2) v(ref_en)
+echo "deck clock_a $&clock_a"
+wrdata waves.txt v(xcore.cro) v(q1) v(rro1) v(rro2)
 quit 0
 .endc
 
@@ -119,33 +147,41 @@ close $channel
 if {$status} {
     fail "ngspice failed: $message"
 }
-if {![regexp -line {^deck done_s (\S+)$} $log -> done_s] || ![regexp -line {^deck supply_a (\S+)$} $log -> supply_a]} {
-    fail "the deck printed no done time or supply current"
+foreach name {done_s supply_a clock_a} {
+    if {![regexp -line "^deck $name (\\S+)\$" $log -> $name] || ![string is double -strict [set $name]]} {
+        fail "the deck printed no $name"
+    }
 }
-if {[catch {convmeasure::parse_cosim $log} result]} {
-    fail $result
+if {$clock_a < 0} {
+    fail "the domain clock charge was not measured"
+}
+if {[catch {
+    set result [convmeasure::parse_cosim $log]
+    set armed_s [convmeasure::parse_armed $log]
+} message]} {
+    fail $message
 }
 set r1 [dict get $result r1]
 set r2 [dict get $result r2]
 
 # measure the rings in the same run
+# The reference gates open when every domain has armed, so edge 1 is the first
+# rising edge of each reference after that.
 puts "conversion: measuring ring periods"
 set table [ringmeasure::read_table waves.txt]
 set times [ringmeasure::column $table time]
-foreach node {cro q1 ref_en} column {v(xcore.cro) v(q1) v(ref_en)} {
+foreach node {cro q1} column {v(xcore.cro) v(q1)} {
     set $node [ringmeasure::crossings $times [ringmeasure::column $table $column] $threshold rise]
-}
-if {[llength $ref_en] != 1} {
-    fail "ref_en rose [llength $ref_en] times"
 }
 set codes {}
 set figures {}
+set shortest_halves {}
 foreach ring {rro1 rro2} window [list $window1 $window2] code [list $r1 $r2] {
     set values [ringmeasure::column $table v($ring)]
-    set rises [ringmeasure::after [ringmeasure::crossings $times $values $threshold rise] [lindex $ref_en 0]]
-    set falls [ringmeasure::after [ringmeasure::crossings $times $values $threshold fall] [lindex $ref_en 0]]
+    set rises [ringmeasure::after [ringmeasure::crossings $times $values $threshold rise] $armed_s]
+    set falls [ringmeasure::after [ringmeasure::crossings $times $values $threshold fall] $armed_s]
     if {[llength $rises] < $window + 2} {
-        fail "$ring gave [llength $rises] rising edges, fewer than [expr {$window + 2}]"
+        fail "$ring gave [llength $rises] rising edges after arming, fewer than [expr {$window + 2}]"
     }
 
     # take the window from edge 2 to edge 2 + N
@@ -164,25 +200,32 @@ foreach ring {rro1 rro2} window [list $window1 $window2] code [list $r1 $r2] {
     }
     dict set figures ${ring}_expected [format %.2f $expected]
     dict set figures ${ring}_period_ns [format %.3f [expr {$reference_period * 1e9}]]
-    dict set figures ${ring}_half_period_q1 [format %.2f [expr {[ringmeasure::shortest $halves] / $q1_period}]]
+    set half_q1 [expr {[ringmeasure::shortest $halves] / $q1_period}]
+    dict set figures ${ring}_half_period_q1 [format %.2f $half_q1]
+    lappend shortest_halves $half_q1
 }
 set span_from [expr {$en_time + 100e-9}]
 set cro_period [ringmeasure::mean_period [convmeasure::within $cro $span_from $done_s]]
 set q1_period [ringmeasure::mean_period [convmeasure::within $q1 $span_from $done_s]]
-set rings_ua [expr {-$supply_a * 1e6}]
+# The whole-circuit run meters everything on vdd: the rings, the prescaler
+# with the charge of the four domain clock nets, the power switch and the
+# always-on gates. The logic on vdd_sw runs in Icarus and draws nothing here.
+set core_ua [expr {-$supply_a * 1e6}]
 
 # add the logic's current on kit cells
 # The supply current is judged at typical alone, so the two logic decks run only there.
 set q1_mhz [format %.2f [expr {1e-6 / $q1_period}]]
 set logic_ua {}
-if {$env(SIGNOFF_CORNER) eq "typical"} {
+if {$codes_only} {
+    puts "conversion: whole circuit only, no logic current"
+} elseif {$env(SIGNOFF_CORNER) eq "typical"} {
     puts "conversion: running the logic netlist on kit cells"
     set logic_header ".include $env(SIGNOFF_HEADER)\n.include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     set logic_netlist [file join $root build logic reatio_logic.spice]
     if {[catch {::reatio::logic_current::total $q1_mhz $logic_header $logic_netlist [file join $dir logic]} result]} {
         fail "logic current: $result"
     }
-    lassign $result logic_ua domain_ua sequencer_ua
+    lassign $result logic_ua domain_ua sequencer_ua counter_ua gate_ua
 } else {
     puts "conversion: logic current not run at corner $env(SIGNOFF_CORNER), supply current is judged at typical"
 }
@@ -195,10 +238,16 @@ puts "r2 = $r2"
 dict for {name value} $figures {
     puts "$name = $value"
 }
+puts "half_period_q1 = [format %.2f [tcl::mathfunc::min {*}$shortest_halves]]"
+puts "armed_us = [format %.4f [expr {($armed_s - $en_time) * 1e6}]]"
 puts "cro_mhz = [format %.2f [expr {1e-6 / $cro_period}]]"
 puts "q1_mhz = $q1_mhz"
-puts "rings_ua = [format %.2f $rings_ua]"
+puts "core_ua = [format %.2f $core_ua]"
+puts "clock_nets_ua = [format %.2f [expr {$clock_a * 1e6}]]"
 if {$logic_ua ne ""} {
+    foreach name {domain_ua counter_ua sequencer_ua gate_ua} {
+        puts "logic_$name = [format %.2f [set $name]]"
+    }
     puts "logic_ua = [format %.2f $logic_ua]"
-    puts "supply_ua = [format %.2f [expr {$rings_ua + $logic_ua}]]"
+    puts "supply_ua = [format %.2f [expr {$core_ua + $logic_ua}]]"
 }

@@ -1,8 +1,7 @@
 Reatio power-down current
 
-.include netlist/cro.sp
-.include netlist/rro1.sp
-.include netlist/rro2.sp
+* The three rings come from the sign-off netlist, drawn and extracted.
+.include netlist/osc.sp
 .include netlist/prescaler.sp
 .include netlist/power_switch.sp
 .include netlist/core.sp
@@ -12,6 +11,7 @@ Reatio power-down current
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vdrive vdd_drive 0 {vdd}
+vclkdrive clk_drive 0 {vdd}
 
 * host controls through kit buffers, clk running
 ven en_source 0 0
@@ -19,19 +19,21 @@ vfine fine_source 0 0
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xen en en_source vdd_drive 0 sg13g2_buf_1
 xfine fine fine_source vdd_drive 0 sg13g2_buf_1
-xclk clk clk_source vdd_drive 0 sg13g2_buf_1
+* The host's clock driver has a source of its own, so that the charge that the
+* running clock puts into the IP's clk pin is printed beside supply_ua.
+xclk clk clk_source clk_drive 0 sg13g2_buf_1
 
 * analog core and the synthesized logic on kit cells
-xcore en ref_en stop q1 q2 rro1 rro2 vdd_sw rail_good vdd 0 reatio_core
+xcore en stop q1 q2 q1b q2b rro1 rro2 vdd_sw rail_good vdd 0 reatio_core
 xlogic clk
 + r2_15 r2_14 r2_13 r2_12 r2_11 r2_10 r2_9 r2_8 r2_7 r2_6 r2_5 r2_4 r2_3 r2_2 r2_1 r2_0
 + r1_15 r1_14 r1_13 r1_12 r1_11 r1_10 r1_9 r1_8 r1_7 r1_6 r1_5 r1_4 r1_3 r1_2 r1_1 r1_0
-+ done stop ref_en en q2 q1 rail_good rro2 rro1 fine vdd vdd_sw 0 reatio_logic
++ done stop en rail_good q2b q1b q2 q1 fine rro1 rro2 vdd vdd_sw 0 reatio_logic
 xdone_load done_load done vdd_drive 0 sg13g2_buf_1
 
 * Start from the operating point with en low and average over two clk periods.
 * A time point costs about 0.7 s with the logic netlist, so the run is kept short.
-.save i(vsupply) v(vdd_sw)
+.save i(vsupply) i(vclkdrive) v(vdd_sw)
 .tran 1n 60n 0 1n
 
 .control
@@ -39,9 +41,11 @@ set num_threads=1
 run
 let supply_a = 1
 let vdd_sw_v = -1
+let clk_drive_a = 1
 meas tran supply_a avg i(vsupply) from=20n to=60n
 meas tran vdd_sw_v max v(vdd_sw) from=20n to=60n
-if supply_a >= 0 or vdd_sw_v < 0
+meas tran clk_drive_a avg i(vclkdrive) from=20n to=60n
+if supply_a >= 0 or vdd_sw_v < 0 or clk_drive_a >= 0
   echo power-down measurement failed
   quit 1
 end
@@ -49,6 +53,8 @@ let supply_ua = -supply_a * 1e6
 let vdd_sw_mv = vdd_sw_v * 1e3
 echo "supply_ua = $&supply_ua"
 echo "vdd_sw_mv = $&vdd_sw_mv"
+let clk_driver_ua = -clk_drive_a * 1e6
+echo "clk_driver_ua = $&clk_driver_ua"
 quit 0
 .endc
 

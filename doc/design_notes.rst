@@ -16,6 +16,12 @@ R2 first followed the CRO over supply at typical but not at fs, where r2_error_c
 
 Sign-off figure names may not hold a dot, so the sweep names its points as in ``r2_12_27`` (1.2 V, 27 C).
 
+The footer M5 of the bias diode was 1 um wide while it carried five cell currents and each cell's footer carried one through the same width, so the diode's source sat a few millivolts higher than the cells'. Making it five fingers of 1 um (the mirror ratio of the diode) moved R2 at typical from 592 to 622 but left the process spread at 1.2 V and 27 C where it was: +33.4% at ss and -26.4% at ff before, +33.2% and -26.3% after, because the spread comes from the MOS, resistor and capacitor corners of the ramp, not from the mirror. The footer's drop had also flattened the supply slope of R2: with matched footers its coefficient at sf went from -0.081 to -0.106 /V, and r2_error_c at sf rose to 5.38 C against the 5 C stretch row. Lengthening the ramp source M3 and its diode M4 from 0.5 um to 1.0 um raised their output resistance, which brought the coefficient to -0.064 to +0.044 /V over the corners and r2_error_c to 3.36 C at worst, and narrowed the ratio of R2 at slow to R2 at fast from 2.88 to 2.69 (schematic, ``signoff sim signoff/reatio.toml supply_rejection resolution`` at the five corners).
+
+R2 had to rise to at least 420 at ff, 1.32 V and 85 C. A first attempt lengthened the bias resistors by 1.36 times, which lowered the bias current and lifted R2 at fast only to 399, while R2 at slow grew to 1167, because the lower current left less overdrive at the slow corner. Enlarging the ramp capacitor instead scales both ends alike. With the longer M3 the cell capacitor is now 10.1 um by 10.1 um, which gives R2 of 452 at fast, 837 at typical and 1214 at slow (schematic). A fine conversion at slow therefore counts about 3640 a domain.
+
+The ring outputs used to be stage nodes, so every load of the logic and its wire slowed the ring and each of the four synchronizers saw the slow edge of RRO1 at its own trip point. Each ring now drives its loads through an inverting three-stage buffer (``reatio_ringbuf``) inside the ring's own cell, so the output parks low while the ring node parks high. The compared ring runs 1.5% faster with the buffer than with the prescaler's clock root on its stage node.
+
 Prescaler and power switch
 --------------------------
 
@@ -58,13 +64,24 @@ Hierarchy lost in synthesis.
 Logic current over budget.
    The first netlist clocked six capture gates a window from the domain clock
    and drew 82.2 uA a domain at a q1 of 150 MHz (20 ps maximum step), 340 uA
-   for the logic. The start and end gates now take the gated edge clock, so
-   one gate a window sees every cycle, and a domain draws 72.4 uA (40 ps
-   maximum step), 300.8 uA for the logic. This still misses the 200 uA
-   budget. The remaining current is in the eleven flip-flops and four gates
-   that every domain clocks every cycle and in the counter's low bits, which
-   drive the D pins of all four capture registers. A step-halving run of the
-   new netlist has not been made.
+   for the logic. The start and end gates then took the gated edge clock, so
+   one gate a window saw every cycle, and a domain drew 72.4 uA (40 ps
+   maximum step), 300.8 uA for the logic, without any wire capacitance.
+   Four free-running 12-bit counters, their synchronizers and the counters'
+   low bits driving the D pins of every capture register made most of it.
+
+   With the wire-load capacitors that every net now carries (about 110 uA by
+   the review's estimate) that structure would have put the supply current
+   over 540 uA. The logic was therefore rebuilt around one shared counter of
+   q1 periods, whose value reaches the capture registers only while some
+   domain captures, with each domain's reset synchronizer and arming behind a
+   clock gate that closes once it has armed, and the sequencer's start
+   registers behind a gate that closes at the start. With wire loads, at a q1
+   of 150 MHz, typical, a domain now draws 28.5 uA, the counter 30.1 uA, the
+   sequencer 15.5 uA and the reference gates 1.7 uA: 161.5 uA for the logic
+   (``benches/conversion/logic_current.tcl``, 1e-4 relative tolerance), a
+   saving of 139 uA against the old structure without wire loads. The
+   attempts before this one were not recorded one by one.
 
 Whole circuit
 -------------
@@ -73,7 +90,20 @@ The counter-clock bench first ran for 60 ns. At the slow corner and 85 C the com
 
 The power-down bench first ran 400 ns at a 0.5 ns maximum step. With the synthesized logic on kit cells (about 1600 cells) a time point costs about 0.7 s of CPU at the fast corner and the operating point about 130 s, so the run took more than 20 minutes. The bench now starts from the operating point with en low and averages over two clk periods of a 60 ns run at a 1 ns maximum step. A 12 ns trial of the same deck gave 0.467 uA at the fast corner.
 
-The whole-circuit operating point failed at the slow corner (ss, 1.08 V, 0 C), where dynamic gmin stepping, true gmin stepping and source stepping all gave up and every node read NaN. The same deck converged at the other corners, and it converged at slow with any one of RRO1, RRO2 or the power switch left out, and with ngspice reporting a singular matrix at the middle node of the parked RRO2 bias string. The conversion deck now sets ``rshunt=1e12``, a 1 Tohm shunt on every node, with which the operating point converges. The shunts draw about 1 pA a node, far below every current that the bench measures.
+The whole-circuit operating point failed at the slow corner (ss, 1.08 V, 0 C), where dynamic gmin stepping, true gmin stepping and source stepping all gave up and every node read NaN. The same deck converged at the other corners, and it converged at slow with any one of RRO1, RRO2 or the power switch left out, and with ngspice reporting a singular matrix at the middle node of the parked RRO2 bias string. The conversion deck then set ``rshunt=1e12``, a 1 Tohm shunt on every node.
+
+No node of the parked circuit lacks a DC path in silicon. With ``en`` low the bias string's top node reaches ``bias`` through both rppd resistors, and ``bias`` is held at vdd by the parking PMOS; every thyristor node is held at a rail by an on transistor (the converged slow operating point of the conversion deck prints ``xrro2.xbias_rtop``, ``xrro2.bias`` and ``xrro2.x2``, ``x4`` and ``x6`` at 1.08 V and ``x1``, ``x3``, ``x5`` at 0.1 uV). The singular matrix belongs to ngspice's first iteration, which starts every node at 0 V, where every transistor on those paths is off and the resistors are the only elements at the string's middle node. The deck now starts the rings from the always-on gate of the core, and its operating point converges by dynamic gmin stepping at all five corners without ``rshunt``, which is gone. ngspice with KLU still prints "singular matrix: check node xcore.xosc.xrro2.x4" before the gmin steps; x4 too is held at vdd by its cell's PMOS in the converged point.
+
+The whole-circuit conversion with the three rings extracted, the four-phase prescaler and the logic's input pins on every core output first ran out of the bench's 45 minutes at typical. A 150 ns run of the same deck (``.option acct``, ``rusage all``) spent 166 of its 184 s loading devices, over 3.3 Newton iterations a time point, with a quarter of the time points rejected. Three changes brought the typical conversion to about 15 CPU minutes:
+
+- The input pins that the logic puts on each core output were written as one gate transistor each, 166 devices. Gates of one kind and length on one net are now one device of their summed width, 18 devices with the same gate area (``scripts/vlog2spice.tcl``). A 200 ns run went from 335 s to 250 s; with no loads at all it took 230 s.
+- ngspice's KLU solver in place of Sparse, set in the sign-off options and in the logic decks. The 200 ns run went from 250 s to 220 s. The power-down deck, with the whole logic on kit cells, had not passed its first 4 ns after 17 minutes with Sparse, and ran all of its 60 ns in 4 minutes with KLU.
+- The conversion deck runs at ngspice's default relative tolerance, 1e-3, where the block benches keep 1e-4. The 150 ns run went from 184 s to 78 s (trap integration gave 116 s at 1e-4 and 77 s at 1e-3, so gear stays). At typical the full conversion at 1e-4 took 35.0 CPU minutes and gave r1 728, r2 808, rro1_expected 727.96, rro2_expected 807.68, CRO 566.64 MHz and core_ua (then named rings_ua) 234.19; at 1e-3 it took 15.3 minutes and gave r1 727, r2 807, 727.55, 807.23, 566.33 MHz and 234.27 uA (``signoff sim signoff/reatio.toml convert --corner typical``, extracted rings). Each code moves by one count and each ratio by 0.06%.
+
+Simulation cost
+---------------
+
+@@CPU@@
 
 Step halving
 ------------

@@ -108,3 +108,59 @@ Findings of the second reading
      - serious
      - Transistors driven by the compared ring's enable force every dynamic node to a rail while the ring is parked.
      - Project row prescaler_parked (bench prescaler_parked: clocked, then parked for 20 us at ff, 1.32 V, 85 C, 0.137 uA for prescaler and switch), and row power_down_current for the whole IP.
+
+Review of the first whole circuit
+---------------------------------
+
+The first circuit that converted at every corner was read again (netlists, benches, and the kit's Liberty and mismatch data), and the cases below were found at the boundaries between its blocks. Each case was run on the shortest bench that shows it before it was mended, and each is kept as a row or a test. The runs are ``signoff sim signoff/reatio.toml BENCH --corner C`` unless the entry names another; "extracted" means with the three rings drawn and extracted and every other block on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Case
+     - Repair
+     - Covered by
+   * - C1
+     - Two of the four domain clocks were made in the logic by inverters (``~q1``, ``~q2``), each an inv_1 on about 95 fF, so two sampling phases lagged by 0.1 to 0.2 CRO periods. d_cosim with zero-delay RTL inverters could not show it.
+     - The prescaler makes all four phases, each from its own TSPC flip-flop and an identical driver (``reatio_buf``), on four successive CRO edges, and the logic takes four clock inputs. The four nets carry the logic's real input pins and wire-load capacitors in every bench.
+     - Project rows domain_phase (every corner) and domain_phase_mismatch (16 samples at typical), bench counter_clock, figure phase_error. With the extracted CRO and the logic's own clock-pin and wire loads on the four nets (20, 12, 20 and 20 gate pins), the worst spacing error is 0.014 CRO periods at typical and 0.016 at slow (``signoff sim signoff/reatio.toml counter_clock --corner C``), against 0.1 to 0.2 for the inverter-made phases.
+   * - C2
+     - ``rro1`` and ``rro2`` were stage nodes of the rings and went straight to four synchronizers, so each domain saw RRO1's slow edge at its own trip point, and each ring carried a load that no ring bench had.
+     - Each ring drives its output through a three-inverter buffer (``reatio_ringbuf``) inside its drawn cell, so the buffer's load is extracted, and each reference reaches the logic through one clock gate. Every ring bench loads the output with the pins that the IP puts there (the prescaler's clock root on the CRO, a kit clock gate on each reference) and a wire estimate. ``benches/conversion/reatio_cosim.inc`` puts the logic's real input pins and wire loads on every input (``build/logic/reatio_cosim_ports.spice``, written by ``make logic``), with the synthesized isolation gates on ``stop`` and ``done``.
+     - Rows resolution, resolution_mismatch, supply_rejection and startup on the extracted rings with their buffers; project row reference_half_period. The shortest reference half period is 4.69 q1 periods at fast and 6.33 at slow (RRO1 both, ``signoff sim signoff/reatio.toml convert --corner C``).
+   * - C3
+     - ``ref_en`` came from the logic after its 50 MHz synchronizers, so the references started 80 to 120 ns after en, while the startup row timed each ring from its own enable. With free-running references, an edge between the first and the last arming of the four domains would be taken as edge 1 by some domains and as edge 2 by others.
+     - The always-on gate of the core (``sg13g2_and3_2``) starts all three rings from en and rail_good and stops them on ``stop``. Each reference enters the logic through a kit clock gate (``sg13g2_lgcp_1``) whose enable is the AND of the four armed flags. The flags only rise, and the gate's latch opens while the reference is low, so the first gated edge is whole and every domain takes it as edge 1.
+     - Row startup, timed from the IP's en pin through the power switch and the core. Logic bench cases edge_during_arming_a and edge_during_arming_b put a reference edge between the first and the last arming. From the en pin the slowest ring is steady 6.80 ns after en at slow (two mismatch samples, ``signoff sim signoff/reatio.toml startup --corner slow --samples 2``); the logic bench passes all 21 cases.
+   * - C4
+     - The logic-current netlist had no interconnect capacitance, and its clock drivers sat on an unmetered source.
+     - ``scripts/vlog2spice.tcl`` adds one capacitor a net from the kit Liberty's wire-load table, by fan-out. The whole-circuit run meters the charge of the four domain clock nets as ``clock_nets_ua``, and the logic-current decks drive their clock pins from copies of the core's driver on a bench source, so nothing is counted twice. The logic was restructured to cut its current (``doc/logic.rst``).
+     - Row supply_current (bench conversion at typical). At typical the whole-circuit run draws 234.3 uA on vdd, of which 46.6 uA is the charge of the four domain clock nets, and the logic 163.4 uA at a q1 of 150 MHz (``benches/conversion/logic_current.tcl``), against the 600 uA row and its 540 uA margin.
+   * - C5
+     - The RRO2 bias diode's footer carried five cell currents through the width of one cell's footer.
+     - The footer has five 1 um fingers, the mirror ratio. R2's process spread at 1.2 V and 27 C (bench resolution, schematic) was +33.4% at ss and -26.4% at ff before, and +33.2% and -26.3% after. The mirror was not the cause of the spread (``doc/design_notes.rst``).
+     - Rows resolution and supply_rejection at every corner.
+   * - C6
+     - R2 was 318 at ff, 1.32 V, 85 C, so one count was a third of the 0.5% agreement limit.
+     - The RRO2 ramp capacitor is 10.1 um by 10.1 um, which lengthens RRO2's period at every corner alike. The CRO is unchanged.
+     - Project row r2_fast (bench conversion at fast, 420 or more). R2 is 442 at fast on the extracted rings (``signoff sim signoff/reatio.toml convert --corner fast``). A fine conversion at slow counts 3 R2, about 3470 a domain (R2 1156 at slow, 0 C, bench resolution), under the 4,000 budget and the 4,096 of the 12-bit counter.
+   * - C7
+     - The isolation gates were enabled by en alone, so for the 2 to 4 ns before rail_good rose the outputs followed flip-flops on a rising rail.
+     - The isolation enable is the AND of en and rail_good (``rtl/reatio_iso.sv``).
+     - Row logic_reset (bench logic_reset, no unknown output while en or rail_good is low).
+   * - C8
+     - In power-down the host clock toggled the clock pins of ten flip-flops and five clock gates on the unpowered rail, driven by the host, which the row did not see.
+     - The host clock enters the logic through an always-on AND with en and rail_good at the logic boundary, so in power-down it charges one AND input.
+     - Row power_down_current; the bench prints the host clock driver's current as ``clk_driver_ua``. At fast the IP draws 0.669 uA from vdd in power-down with the host clock running (``signoff sim signoff/reatio.toml power_down --corner fast``); the host's sg13g2_buf_1 clock driver, on a source of its own, draws 1.23 uA, which holds its own switching and the charge of the one AND input.
+   * - C9
+     - The parked-prescaler bench parked its clock low while the compared ring parks the other way.
+     - The bench is clocked by the compared ring cell itself, so the clock parks where the ring's output parks.
+     - Project row prescaler_parked. 0.222 uA at fast, and the clock node parks within 6 uV of its rail (``signoff sim signoff/reatio.toml prescaler_parked --corner fast``).
+   * - C10
+     - The conversion deck needed ``rshunt=1e12`` for its operating point at slow.
+     - No node floats in silicon: every parked node of RRO2 is held at a rail through an on transistor or through the bias resistors (``doc/design_notes.rst``). The singular matrix came from ngspice's first iteration at 0 V. With the rings started from the always-on gate the operating point converges by dynamic gmin stepping at all five corners, and ``rshunt`` is gone from the deck.
+     - Bench conversion at every corner, run without ``rshunt``.
+
+S2 (quadrature counting over four evenly spaced phases) now rests on the phase rows as well as on the function rows: a phase spacing error of e CRO periods adds up to e counts to each window sum. M3 is measured on the buffered references after their gates open, as project row reference_half_period (bench conversion, 4 q1 periods or more at every corner). It reads 4.69 q1 periods at fast, 5.29 to 5.53 at typical, sf and fs, and 6.33 at slow.

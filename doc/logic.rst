@@ -4,7 +4,7 @@ Conversion logic
 The conversion logic counts compared-ring periods over a window of reference
 periods in four count domains and hands the sums to the host clock. It is
 SystemVerilog in ``rtl/``, synthesized to kit cells, and runs on the switched
-rail ``vdd_sw`` behind AND isolation that is always on.
+rail ``vdd_sw`` behind isolation gates that are always on.
 
 Blocks
 ------
@@ -17,25 +17,33 @@ Blocks
      - Contents
    * - ``reatio_logic``
      - both
-     - ``reatio_ctrl`` and ``reatio_iso``
-   * - ``reatio_ctrl``
-     - ``vdd_sw``
-     - reset gate (``en`` and ``rail_good``), four ``reatio_domain``, one ``reatio_sequencer``
-   * - ``reatio_domain``
-     - ``vdd_sw``
-     - reset synchronizer, free-running 12-bit counter, arming, two ``reatio_window``
-   * - ``reatio_window``
-     - ``vdd_sw``
-     - reference synchronizer, edge counter, start and end captures (flattened into the domain)
-   * - ``reatio_sequencer``
-     - ``vdd_sw``
-     - clk reset synchronizer, ``fine`` sample, finished synchronizers, timeout, stop, sums, codes
+     - ``reatio_iso`` and ``reatio_ctrl``
    * - ``reatio_iso``
      - ``vdd``
-     - 35 AND2 gates on ``ref_en``, ``stop``, ``done``, ``r1`` and ``r2``
+     - enable gate (``en`` and ``rail_good``) and its buffer, the AND gate on the host clock, 34 AND2 isolation gates on ``stop``, ``done``, ``r1`` and ``r2``
+   * - ``reatio_ctrl``
+     - ``vdd_sw``
+     - one ``reatio_counter``, one ``reatio_gate``, four ``reatio_domain``, one ``reatio_sequencer``
+   * - ``reatio_counter``
+     - ``vdd_sw``
+     - the shared 12-bit counter of q1 periods, in three parts behind two clock gates, with its reset synchronizer
+   * - ``reatio_gate``
+     - ``vdd_sw``
+     - one ``sg13g2_lgcp_1`` on each reference, enabled by the AND of the four armed flags
+   * - ``reatio_domain``
+     - ``vdd_sw``
+     - reset synchronizer and arming behind one clock gate, two-flop synchronizers of both references, two ``reatio_window``
+   * - ``reatio_window``
+     - ``vdd_sw``
+     - edge counter of one reference and the start and end captures of the shared count (flattened into the domain)
+   * - ``reatio_sequencer``
+     - ``vdd_sw``
+     - clk reset synchronizer, ``fine`` sample, finished synchronizer, timeout, stop, sums and codes
 
-Domain 0 counts rising edges of ``q1``, domain 1 falling edges of ``q1``,
-domain 2 rising edges of ``q2`` and domain 3 falling edges of ``q2``.
+Domain i samples the references on the rising edge of its own phase: domain 0
+on ``q1``, domain 1 on ``q2``, domain 2 on ``q1b`` and domain 3 on ``q2b``. The
+prescaler spaces the four phases by one compared-ring period
+(``doc/prescaler.rst``), so the four domains together resolve one CRO period.
 
 Ports
 -----
@@ -51,25 +59,22 @@ Ports
      - asynchronous, low resets everything and forces every output low
    * - ``rail_good``
      - in
-     - low holds the switched-rail logic in reset
+     - low holds the switched-rail logic in reset and its outputs isolated
    * - ``fine``
      - in
      - sampled once when the clk domain leaves reset
    * - ``clk``
      - in
-     - host clock, 50 MHz
-   * - ``q1``, ``q2``
+     - host clock, 50 MHz, gated at the boundary by ``en`` and ``rail_good``
+   * - ``q1``, ``q2``, ``q1b``, ``q2b``
      - in
-     - quadrature clocks from the prescaler
+     - the four domain clocks from the prescaler's matched drivers
    * - ``rro1``, ``rro2``
      - in
-     - reference ring outputs
-   * - ``ref_en``
-     - out
-     - starts the reference rings, low whenever ``stop`` is high
+     - buffered reference ring outputs, free-running from ``en``
    * - ``stop``
      - out
-     - parks every ring
+     - parks every ring once the windows have closed
    * - ``done``
      - out
      - codes valid, until ``en`` falls
@@ -80,17 +85,23 @@ Ports
 Operation
 ---------
 
-When ``en`` and ``rail_good`` are both high, the sequencer leaves reset
-through two flip-flops on ``clk``, samples ``fine`` and raises ``run``. Each
-domain leaves reset through two flip-flops on its own clock after ``run``
-rises, so the held ``fine`` is stable before any domain counts. A domain arms
-itself when its counter reaches 4, and domain 0's arm flag is ``ref_en``.
+The rings start from ``en`` and ``rail_good`` in the analog core, so the
+references are running before the logic leaves reset. When ``en`` and
+``rail_good`` are both high, the sequencer leaves reset through two
+flip-flops on ``clk``, samples ``fine`` and raises ``run``. The shared counter
+and each domain leave reset through two flip-flops on their own clocks after
+``run`` rises, and each domain arms four cycles later. The reference gates
+open when all four domains have armed. The armed flags only rise, so their AND
+has no glitch, and the gate's latch takes the enable while the reference is
+low, so the first edge that passes is whole and all four domains see it.
 
-Each window synchronizes its reference through two flip-flops and finds rising
-edges with a third. The edge counter, the start capture (edge 2) and the end
-capture (edge 2 + N) are clocked through ``sg13g2_lgcp_1`` gates on the
-falling edge of the domain clock. The counter moves on the rising edge, so the
-captures see its low bits and its gated upper bits settled.
+Each window counts both edges of its synchronized reference and captures the
+shared count at rising edge 2 (the start) and at rising edge 2 + N (the end),
+on the next edge of its capture clock (``q1b`` or ``q2b``), when the counter,
+which moves on ``q1``, has settled. The counter shows its value to the
+capture registers only while some domain captures, so their D pins are still
+otherwise. The window's difference is the count of q1 periods between its two
+edges, and the four differences add up to the window in CRO periods.
 
 .. list-table::
    :header-rows: 1
@@ -108,18 +119,22 @@ captures see its low bits and its gated upper bits settled.
      - 96
      - 3000 clk cycles (60 us)
 
-When all four finished flags have passed their synchronizers, the sequencer
-raises ``stop``, and one clk cycle later loads the sums of the four domain
-differences into ``r1`` and ``r2`` and raises ``done``. If the timer expires
-first, ``stop`` and ``done`` rise with both codes at all ones.
+When the four finished flags, ANDed, have passed one synchronizer, the
+sequencer raises ``stop``, and one clk cycle later loads the sums of the four
+domain differences into ``r1`` and ``r2`` and raises ``done``. If the timer
+expires first, ``stop`` and ``done`` rise with both codes at all ones.
 
-Clocking
---------
+Clocking and current
+--------------------
 
-Only the four counters' three low bits, the synchronizers and the clock-gate
-latches see every cycle of their clock. Every other register is behind a clock
-gate, including the counters' upper nine bits (enabled on the carry of the low
-bits) and the sequencer's timer.
+Only the counter's two low bits and the reference synchronizers see every
+cycle of their clock, besides the clock-gate latches. The counter's middle
+three bits move on the low bits' carry and its upper seven on the middle
+carry, each through a clock gate. Each domain's reset synchronizer and arming
+share one gate that closes once the domain has armed, each window's edge
+counter and captures are clocked only when its reference changes, and the
+sequencer's start registers and timer are behind gates that close after the
+start and at done.
 
 Building and testing
 --------------------
@@ -128,8 +143,20 @@ Run ``make logic`` to synthesize and write the netlists into ``build/logic/``.
 The flow synthesizes each block on its own against the typical Liberty and
 reads the blocks below it as black boxes, because ``read_slang`` otherwise
 makes a unique copy of every instance. ``scripts/vlog2spice.tcl`` writes one
-subcircuit per block with the kit's pin order, and connects ``reatio_ctrl`` to
-the rail port ``VDD_SW`` of ``reatio_logic``.
+subcircuit a block with the kit's pin order, connects ``reatio_ctrl`` to the
+rail port ``VDD_SW`` of ``reatio_logic``, and adds one capacitor a net from
+the kit Liberty's wire-load table, chosen by the block's area and interpolated
+by the net's fan-out. It also writes two load files:
+
+- ``reatio_cosim_ports.spice``: the always-on cells of ``reatio_iso`` on
+  ``vdd``, and on every input of the switched-rail logic the gates of the kit
+  cells that the netlist connects there, unpowered, with the net's wire load.
+  Gates of one kind and length on one net are merged into one device of their
+  summed width, which carries the same gate charge at a tenth of the
+  simulation cost. The conversion bench and the prescaler benches put these
+  loads on the core's outputs.
+- ``reatio_gate_load.spice``: the loads that the domains put on the gated
+  references, for the current deck of the reference gates.
 
 .. list-table::
    :header-rows: 1
@@ -139,38 +166,59 @@ the rail port ``VDD_SW`` of ``reatio_logic``.
    * - ``make logic-test``
      - vlog2spice tests, logic testbench and reset test in Icarus
    * - ``make logic-cosim``
-     - the d_cosim deck with stand-in rings
+     - the d_cosim deck with stand-in rings and the real input loads
    * - ``make logic-current``
-     - one domain and the sequencer on kit cells for 40 ns of counting
+     - the current decks of one domain, the counter, the sequencer and the gates on kit cells
 
 The logic testbench drives behavioural rings (real periods) and a behavioural
-Johnson divider, checks every code against the period ratio within one count,
-and runs these cases: plain fast and fine conversions at several ratios, en
-low for 1 us mid-conversion, en low for 20 us after done, fine raised and
-lowered during a conversion, each reference ring stopped, and a conversion
-after a timeout. It prints one line a case and ``failures``. The same
-testbench also passes on the synthesized netlists with the kit's Verilog
-models.
+four-phase divider, checks every code against the period ratio within one
+count, and runs these cases: plain fast and fine conversions at several
+ratios, en low for 1 us mid-conversion, en low for 20 us after done, fine
+raised and lowered during a conversion, each reference ring stopped, a
+conversion after a timeout, and two conversions with a reference edge placed
+between the first and the last arming of the four domains
+(``edge_during_arming_a`` and ``_b``). It prints one line a case and
+``failures``.
+
+Current decks
+~~~~~~~~~~~~~
+
+``benches/conversion/logic_current.tcl`` runs four decks on the synthesized
+netlists with wire loads, each block on a supply metered through 1 ohm and
+every input driven from a bench source: the two clock pins through copies of
+the core's domain clock driver (``reatio_buf``), the other inputs through kit
+buffers. The whole-circuit run meters the charge of the four domain clock
+nets from the core, so the decks do not count it again. The domain deck
+averages eight q1 cycles of counting with a reference edge in them, the
+counter deck 32 cycles (one carry into the upper bits), the sequencer deck
+four clk cycles of a running conversion, and the gate deck one common period
+of the two references. The logic current is four domains plus the counter,
+the sequencer and the gates.
 
 Running under d_cosim
 ---------------------
 
 Compile ``rtl/*.sv``, ``benches/conversion/reatio_cosim.sv`` and the kit's
 ``sg13g2_stdcell.v`` and ``sg13g2_udp.v`` with ``iverilog -g2012 -s
-reatio_cosim -o reatio_cosim.vvp`` into the folder where ngspice runs, and
-include ``benches/conversion/reatio_cosim.inc``. It defines
+reatio_cosim -o reatio_cosim.vvp`` into the folder where ngspice runs
+(``benches/conversion/cosim.tcl`` does this), and include
+``benches/conversion/reatio_cosim.inc``. It defines
 
-``xlogic en rail_good fine clk q1 q2 rro1 rro2 ref_en stop done vdd vss reatio_cosim_spice``
+``xlogic en rail_good fine clk q1 q2 q1b q2b rro1 rro2 stop done vdd_sw vdd vss reatio_cosim_spice``
 
-which buffers every input through ``sg13g2_buf_1`` into an ``adc_bridge`` and
-drives ``ref_en``, ``stop`` and ``done`` through a ``dac_bridge`` (80 ps
-edges) and ``sg13g2_buf_1``. The model card is ``d_cosim simulation="ivlng"
-sim_args=["reatio_cosim.vvp"]``, and the isolation gates are inside the
-Verilog. The wrapper prints ``cosim done TIME r1 CODE r2 CODE`` when ``done``
-rises.
+which holds ``reatio_cosim_ports`` (the isolation cells on transistors and the
+input loads) and runs ``reatio_ctrl`` in Icarus behind an ``adc_bridge`` with
+one threshold at half the supply and a ``dac_bridge`` with 80 ps edges into
+the isolation gates. The wrapper prints ``cosim armed TIME`` when the last
+domain arms and ``cosim done TIME r1 CODE r2 CODE`` when ``done`` rises.
 
 Figures
 -------
+
+The current figures are for the synthesized netlists with wire loads on kit
+cells at typical, a q1 of 150 MHz, from ``tclsh
+benches/conversion/logic_current.tcl 150 FOLDER``; the conversion bench runs
+the same decks at the q1 that its whole-circuit run measured.
 
 .. list-table::
    :header-rows: 1
@@ -179,20 +227,30 @@ Figures
      - Source
      - Value
    * - ``logic.failures``
-     - RTL in Icarus
-     - 0 (17 cases)
+     - RTL in Icarus (``make logic-test``)
+     - 0 of 21 cases
    * - ``logic_reset.unknown_outputs``
      - RTL in Icarus
      - 0
    * - d_cosim demonstration
-     - RTL under d_cosim
-     - r1 672, r2 624 against 672.00 and 624.00, done at 1.446 us
-   * - ``domain_ua`` at q1 150 MHz
-     - synthesized netlist on kit cells, typical
-     - 72.4 uA (maximum step 40 ps)
-   * - ``sequencer_ua``
-     - synthesized netlist on kit cells, typical
-     - 11.4 uA (maximum step 50 ps)
-   * - ``logic_ua`` (four domains and the sequencer)
-     - synthesized netlist on kit cells, typical
-     - 300.8 uA, which misses the 200 uA budget
+     - RTL under d_cosim with the input loads (``make logic-cosim``)
+     - r1 672, r2 624 against 672.00 and 624.00, done at 1.466 us
+   * - one domain
+     - netlist on kit cells, relative tolerance 1e-3 (1e-4)
+     - 28.89 uA (28.49 uA)
+   * - shared counter
+     - netlist on kit cells
+     - 30.39 uA (30.08 uA)
+   * - sequencer
+     - netlist on kit cells
+     - 15.75 uA (15.46 uA)
+   * - reference gates
+     - netlist on kit cells
+     - 1.71 uA (1.69 uA)
+   * - logic, four domains and the rest
+     - netlist on kit cells
+     - 163.4 uA (161.5 uA), against the 200 uA budget
+
+The four decks took 10.3 CPU minutes at a relative tolerance of 1e-3 and
+20.8 at 1e-4 (KLU). The conversion bench runs them at 1e-3; the figure moves
+by 1.2%, upward.

@@ -4,18 +4,24 @@ Prescaler and power switch
 Prescaler
 ---------
 
-The prescaler divides the compared ring by four with two positive-edge TSPC
-flip-flops in a Johnson ring. Each flip-flop has the nine-transistor form and
-gives the inverse of its sampled input on its output node (state1, state2).
-Each state drives a three-inverter buffer, so q1 and q2 are the inverse of the
-states. The ring is twisted through the first tap of the q1 buffer, which feeds
-the second flip-flop, and the second tap of the q2 buffer feeds the first. The
+The prescaler divides the compared ring by four and makes the four domain
+clocks q1, q2, q1b and q2b, whose rising edges fall on four successive edges
+of the compared ring. It has four positive-edge TSPC flip-flops of the
+nine-transistor form, each giving the inverse of its sampled input on its
+state node. Flip-flops 1 and 2 form a two-bit Johnson ring, twisted through
+the taps of their drivers; flip-flops 3 and 4 delay the ring by one and two
+more clock edges. Every state drives its own three-inverter driver
+(``reatio_buf``), so each domain clock comes from its own flip-flop and an
+identical driver and the four phases are spaced by one clock period through
+identical paths. Each driver tap that feeds no flip-flop carries a dummy
+flip-flop input (``reatio_dload``), so every driver sees the same load. The
 two-bit Johnson ring has four states and all of them are in the count
 sequence, so the prescaler has no illegal state after power-up.
 
-The clock root (reatio_clkroot) is a NAND2 of clk and en followed by an
-inverter, which drives the eight clock gates of the two flip-flops. Its clk
-input is sized as a kit sg13g2_buf_2 input.
+The clock root (``reatio_clkroot``) is a NAND2 of clk and en followed by an
+inverter of 3.2 um and 1.6 um, which drives the clock gates of the four
+flip-flops. Each driver's last stage (4.0 um and 2.0 um) drives one domain
+clock net of the logic, about 45 fF of pins and wire.
 
 .. list-table:: reatio_prescaler ports
    :header-rows: 1
@@ -29,12 +35,9 @@ input is sized as a kit sg13g2_buf_2 input.
    * - en
      - in
      - compared ring enable (the same net), low parks the prescaler
-   * - q1
+   * - q1, q2, q1b, q2b
      - out
-     - clk divided by four, 50% duty, drives one sg13g2_buf_8 input
-   * - q2
-     - out
-     - q1 delayed by one clk period
+     - clk divided by four, 50% duty, rising one clk period apart in this order
    * - vdd, vss
      - supply
      - always-on supply
@@ -108,10 +111,14 @@ gate delay after en falls, whatever the level of vdd_sw.
 Testbenches
 -----------
 
-Every bench feeds vdd through 1 ohm and en through a kit sg13g2_buf_1, and
-each of q1 and q2 drives one kit sg13g2_buf_8. The counter_clock bench is
-clocked by the compared ring itself. The block benches take their clock from
-a pulse source with 100 ps edges through a kit sg13g2_buf_2.
+Every bench feeds vdd through 1 ohm and en through a kit sg13g2_buf_1, and the
+four domain clocks carry the loads that the logic puts on them
+(``benches/prescaler/domain_load.inc``: the input pins of the kit cells on
+each net, merged a kind, and the net's wire-load capacitor, from
+``build/logic/reatio_cosim_ports.spice``). The counter_clock and
+prescaler_parked benches are clocked by the compared ring cell itself, drawn
+and extracted. The other block benches take their clock from a pulse source
+with 100 ps edges through a kit sg13g2_buf_2.
 
 .. list-table:: Testbenches
    :header-rows: 1
@@ -120,8 +127,8 @@ a pulse source with 100 ps edges through a kit sg13g2_buf_2.
      - Contents
      - Maximum step
    * - counter_clock
-     - compared ring and prescaler, q1 frequency, q1 duty, q1 to q2 delay
-     - 2 ps
+     - compared ring and prescaler, q1 frequency and duty, the spacing of the four phases (``phase_error``, by ``benches/prescaler/phases.tcl``)
+     - 8 ps, a twelfth of the shortest CRO stage delay over the corners
    * - prescaler/speed.sp
      - prescaler at 250, 600 and 1000 MHz, division ratio, duty, delay, supply current
      - 2 ps
@@ -129,17 +136,22 @@ a pulse source with 100 ps edges through a kit sg13g2_buf_2.
      - power switch with the prescaler and a kit-cell load on vdd_sw that charges at all four q1 and q2 edges
      - 10 ps
    * - prescaler/parked.sp
-     - prescaler and power switch clocked, then parked for 20 us, currents of each
-     - 1 ns
+     - compared ring, prescaler and power switch clocked for 80 ns, then parked for 20 us, currents of each
+     - 1 ns; the 80 ns of clocking are resolved by the truncation-error control, and no figure depends on their timing
 
 The load in the power switch testbench is a kit sg13g2_buf_8 on each of q1 and
 q2, each followed by a kit sg13g2_inv_8, and each of the four outputs drives
-a 250 fF cap_cmim. It draws about 220 uA at 600 MHz in.
+a 250 fF cap_cmim, besides the logic's pins on all four clocks. It draws about
+220 uA at 600 MHz in.
 
 Results
 -------
 
-All figures are from the schematic, with estimated wire loads.
+The compared ring is drawn and extracted; the prescaler, the power switch and
+the loads are on the schematic. The counter_clock figures come from the CI
+run (``signoff run signoff/reatio.toml``, see the README); the block benches
+were run by hand at the three corners with the sign-off corner settings
+(``.lib`` corners, supply and temperature as in ``signoff/reatio.limits.toml``).
 
 .. list-table:: Prescaler
    :header-rows: 1
@@ -152,10 +164,16 @@ All figures are from the schematic, with estimated wire loads.
      - Budget
    * - q1 from the compared ring at 0 and 85 C (MHz)
      - counter_clock
-     - 158.3, 133.2
-     - 113.0, 97.1
-     - 205.6, 170.6
+     - @@CC_TYP@@
+     - @@CC_SLOW@@
+     - @@CC_FAST@@
      - 250 or less
+   * - worst phase spacing error (CRO periods)
+     - counter_clock
+     - @@PH_TYP@@
+     - @@PH_SLOW@@
+     - @@PH_FAST@@
+     - 0.05 (row domain_phase)
    * - division ratio at 250, 600, 1000 MHz
      - prescaler/speed.sp
      - 4, 4, 4
@@ -164,96 +182,115 @@ All figures are from the schematic, with estimated wire loads.
      - exactly 4
    * - q1 duty at 1000 MHz (%)
      - prescaler/speed.sp
-     - 50.03
-     - 49.97
-     - 50.02
+     - 50.20
+     - 50.32
+     - 50.19
      - 50
    * - q1 to q2 at 600 MHz (clk periods)
      - prescaler/speed.sp
-     - 0.992
-     - 0.987
-     - 0.995
+     - 0.985
+     - 0.978
+     - 0.989
      - 1
    * - q1 to q2 at 1000 MHz (clk periods)
      - prescaler/speed.sp
-     - 0.987
-     - 0.979
-     - 0.992
+     - 0.975
+     - 0.963
+     - 0.982
      - 1
    * - supply current at 600 MHz (uA)
      - prescaler/speed.sp
-     - 30.3
-     - 26.4
-     - 34.8
-     - 40 at typical
+     - 108.6
+     - 95.1
+     - 124.0
+     -
    * - supply current at 1000 MHz (uA)
      - prescaler/speed.sp
-     - 50.5
-     - 44.0
-     - 57.9
+     - 180.8
+     - 158.4
+     - 206.3
      -
-   * - parked 20 us (uA)
+   * - parked 20 us, prescaler and switch (uA)
      - prescaler/parked.sp
      -
      -
-     - 0.040
-     -
-   * - farthest node from a rail, parked (mV)
-     - prescaler/parked.sp
-     -
-     -
-     - 0.007
-     -
+     - 0.222
+     - 0.6 (row prescaler_parked)
 
-.. list-table:: Power switch
+The supply current of the prescaler includes its four drivers and the charge
+of the four domain clock nets with the logic's pins. At the compared ring's
+typical 566 MHz it is about 100 uA, the largest share of the core's 234 uA
+(``doc/design_review.rst``, C4).
+
+.. list-table:: Power switch (power_switch/switch.sp)
    :header-rows: 1
 
    * - Figure
-     - Testbench
      - typical
      - slow
      - fast
      - Budget
    * - vdd_sw droop, peak (mV)
-     - power_switch/switch.sp
-     - 10.1
-     - 9.7
-     - 11.1
+     - 10.07
+     - 9.73
+     - 11.25
      - 20
    * - vdd_sw droop, mean (mV)
-     - power_switch/switch.sp
-     - 5.5
-     - 6.3
-     - 5.0
+     - 5.49
+     - 6.28
+     - 5.02
      -
    * - en to rail_good rise (ns)
-     - power_switch/switch.sp
      - 2.82
      - 4.13
      - 2.34
      - 20 at slow
    * - vdd_sw at rail_good rise (% of vdd)
-     - power_switch/switch.sp
      - 77.7
      - 78.3
      - 83.0
      -
    * - en to rail_good fall (ns)
-     - power_switch/switch.sp
      - 0.092
      - 0.149
      - 0.066
      - 1000
    * - en fall to vdd_sw at 0.1 V (ns)
-     - power_switch/switch.sp
      - 193
      - 251
      - 184
      -
 
 At the fast corner, with en low and vdd_sw discharged, the power switch draws
-0.097 uA and the parked prescaler 0.040 uA, 0.137 uA together against the
-0.6 uA budget (prescaler/parked.sp).
+0.097 uA and the parked prescaler 0.125 uA, 0.222 uA together against the
+0.6 uA budget (``signoff sim signoff/reatio.toml prescaler_parked --corner
+fast``).
 
-The q1 to q2 delay is short of one clk period by 8 to 21 ps because the first
-tap of the q1 buffer carries the data input of the second flip-flop.
+The spacing of the four phases departs from one clk period by 1 to 4% at
+1000 MHz because the q1 net carries 20 gate pins of the logic and q2 only 12,
+and because the first tap of each driver also feeds the next flip-flop.
+
+Crossings
+~~~~~~~~~
+
+Each crossing was run once by hand with a corner header of its own, outside
+CI. Every figure stays inside its row and no block stopped working.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Testbench
+     - Figures
+   * - ff, 1.32 V, 0 C, bcs passives (fastest clock)
+     - prescaler/speed.sp
+     - ratio 4 at 250, 600 and 1000 MHz; duty 50.04, 50.09, 50.15%; q1 to q2 0.996, 0.990, 0.983 periods; supply 51.3, 123.0, 204.8 uA
+   * - ff, 1.08 V, 85 C, bcs passives (parked)
+     - prescaler/parked.sp
+     - 0.193 uA for prescaler and switch after 20 us; farthest node 7 uV from its rail; clock parked 6 uV from its rail
+   * - ff, 1.08 V, 85 C, bcs passives (clocked slowly)
+     - prescaler/speed.sp
+     - ratio 4 at 250, 600 and 1000 MHz; duty 50.07, 50.15, 50.25%; q1 to q2 0.994, 0.985, 0.976 periods; supply 41.7, 99.7, 166.0 uA
+   * - ss, 1.08 V, 0 C, wcs passives
+     - power_switch/switch.sp
+     - rail_good 4.13 ns after en at 78.3% of vdd; droop 9.73 mV peak, 6.28 mV mean; rail_good falls 0.149 ns after en; vdd_sw empty 251 ns after en falls

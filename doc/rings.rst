@@ -3,13 +3,13 @@ Ring oscillators
 
 Reatio has three ring oscillators on the always-on supply. The compared ring (CRO) is the time base that every count is made in. The thyristor reference ring (RRO2) has a delay that falls with temperature while following the CRO over supply, so R2 = 8 T_RRO2 / T_CRO tracks temperature and rejects supply. The MOS-capacitor reference ring (RRO1) has a delay that moves with supply more steeply than the CRO while following it over temperature, so R1 = 16 T_RRO1 / T_CRO tracks supply.
 
-Every ring is a subcircuit with the same ports. It oscillates while ``en`` is high and parks with ``out`` high while ``en`` is low.
+Every ring is a subcircuit with the same ports and is drawn as a cell of its own in the oscillator core (``doc/layout.rst``). It oscillates while ``en`` is high. Its ring node parks high while ``en`` is low, and ``out``, taken through an inverting three-stage buffer (``reatio_ringbuf``, 0.6/0.3, 1.2/0.6 and 2.4/1.2 um) inside the cell, parks low. The buffer isolates the ring from its load and gives the logic a sharp edge at every trip point.
 
 ==========  =========  ==========================================================
 Port        Direction  Description
 ==========  =========  ==========================================================
 en          in         enable from a kit cell; low parks the ring
-out         out        ring output; CRO drives the prescaler clock input, RRO1 and RRO2 drive one kit buffer input each
+out         out        buffered ring output; CRO drives the prescaler's clock root, RRO1 and RRO2 the clock input of one kit clock gate each
 vdd, vss    supply     always-on core supply
 ==========  =========  ==========================================================
 
@@ -23,7 +23,7 @@ Thyristor reference ring
 
 ``reatio_rro2`` (``netlist/rro2.sp``) is one enable NAND2 and six thyristor cells (``reatio_thyr``) fed by one bias generator (``reatio_thyrbias``). The cell follows the idea of the thyristor delay cell in the thesis "An All-Digital Temperature Sensor with Process and Voltage Variation Tolerance for IoT Applications" (Chapter 2, section 2.4). The delay comes from a current source whose drain current rises with temperature.
 
-When ``in`` rises, the footer M2 turns on and the current source M3 ramps ``out`` down from vdd through a 9 um by 9 um cap_cmim. When ``out`` has fallen by about one PMOS threshold, M5 turns on and pulls ``y`` up, M4 pulls ``out`` down, and the pair regenerates into a sharp edge. When ``in`` falls, M1 resets ``out`` to vdd at once and M2 removes every pull-down, so the reset never fights the latch. The pull-down of ``y`` goes through M7, which carries a fixed share of the bias current. M5 therefore fires at a fixed overdrive, so the firing point does not follow vdd. The cell is inverting, and each half period holds three slow ramps and three fast resets, so the duty cycle stays near 50%.
+When ``in`` rises, the footer M2 turns on and the current source M3 ramps ``out`` down from vdd through a 10.1 um by 10.1 um cap_cmim. When ``out`` has fallen by about one PMOS threshold, M5 turns on and pulls ``y`` up, M4 pulls ``out`` down, and the pair regenerates into a sharp edge. When ``in`` falls, M1 resets ``out`` to vdd at once and M2 removes every pull-down, so the reset never fights the latch. The pull-down of ``y`` goes through M7, which carries a fixed share of the bias current. M5 therefore fires at a fixed overdrive, so the firing point does not follow vdd. The cell is inverting, and each half period holds three slow ramps and three fast resets, so the duty cycle stays near 50%.
 
 The bias generator runs about 8 uA from vdd through two rppd resistors (69 um and 56 um, 0.5 um wide) into the diode M4, which mirrors a fifth of it into every M3. The ramp current therefore scales as (vdd - Vgs) / R. Its supply slope matches the CRO, and it rises with temperature as Vgs falls, which gives the negative slope of R2. The diode has five fingers of the M3 width, so the mirror ratio holds at the process corners. While ``en`` is low, M6 of the bias generator holds ``bias`` at vdd, and its switch M3 and footer M5 open the resistor path. Every cell then settles to a static state and no current flows. The diode runs at five times the cell current, so ``bias`` settles within a nanosecond of enable and the first half period is within 1% of the steady one.
 
@@ -35,12 +35,12 @@ MOS-capacitor reference ring
 Wire loads
 ----------
 
-Each netlist places a plain capacitor ``cw_NODE`` on every node between stages: 1 fF on nodes between neighbouring stages, and 2 fF on the feedback node that returns to the enable stage and on the RRO2 bias net, which spans all six cells. The lv MOS devices are left without AS, AD, PS and PD, so the kit computes their junctions.
+The three rings are drawn, and every bench simulates them from their extraction (wiring capacitance only, ``doc/layout.rst``), so their netlists carry no wire estimates. The core's own nets (``ring_en``, and the ring outputs to the prescaler and to the logic) carry 2 to 4 fF estimates in ``netlist/core.sp``.
 
 Benches
 -------
 
-Each bench is a Tcl command that simulates each ring on its own, with its own maximum step, through ``benches/rings/ringsim.tcl``. The supply is fed through 1 ohm, ``en`` comes from an ideal 100 ps pulse through one sg13g2_buf_1 on vdd, and ``out`` drives one sg13g2_buf_2 input (CRO) or one sg13g2_buf_1 input (RRO1, RRO2) on a separate bench supply. Each run lasts a number of estimated periods of its corner (12 for the CRO, 3.4 for the references) and is run again twice as long if fewer than three steady rising edges result. Periods, half periods and currents are taken after the start-up edge.
+Each bench is a Tcl command that simulates each ring on its own, with its own maximum step, through ``benches/rings/ringsim.tcl``. The supply is fed through 1 ohm, ``en`` comes from an ideal 100 ps pulse through one sg13g2_buf_1 on vdd, and ``out`` drives what the IP puts there, with a 2 fF wire: the prescaler's clock root (CRO) or one sg13g2_lgcp_1 clock input (RRO1, RRO2), on a separate bench supply. The startup bench instead times the three rings inside the whole core from the IP's en pin, through the power switch and the always-on gate. Each run lasts a number of estimated periods of its corner (12 for the CRO, 3.4 for the references) and is run again twice as long if fewer than three steady rising edges result. Periods, half periods and currents are taken after the start-up edge.
 
 ================  =================================================================  ==================================
 Bench             Figure                                                             Extra figures
@@ -52,7 +52,7 @@ supply_rejection  ``r2_error_c``, the spread of R2 over 1.08, 1.2 and 1.32 V div
 
 ``benches/rings/sweep.tcl`` is a characterisation command for while you work. It runs all three rings at 1.08, 1.2 and 1.32 V and 0, 27 and 85 C and prints R1, R2 and their coefficients. Run it with ``signoff sim CONFIG ringsweep`` from a configuration that lists it as a command bench. ``REATIO_STEP_SCALE=0.5`` in the environment halves every step for the step-halving check.
 
-Each figure line names its source. Every figure in this note comes from the schematic rings with estimated wire loads, run here with ``signoff sim`` at the sign-off corners.
+Each figure line names its source. Every figure in this note comes from the drawn and extracted rings, with the other blocks on the schematic, run with ``signoff sim`` or ``signoff run`` at the sign-off corners.
 
 Measurement package
 -------------------
@@ -113,16 +113,16 @@ R2 ranges from 316 (fast, 85 C) to 875 (slow, 0 C). A fine conversion at the slo
 Checks outside the corners
 --------------------------
 
-These single runs were made at crossings that the specification's ranges allow, with ``benches/rings/ringsim.tcl`` driven by hand-written corner headers. No ring stopped, and every figure stays inside its row.
+These single runs were made at crossings that the specification's ranges allow, with the three rings drawn and extracted, by ``benches/resolution.tcl`` and ``benches/startup.tcl`` (start-up timed from the IP's en pin) driven by hand-written corner headers. No ring stopped, and every figure stays inside its row.
 
 ==================================  ============  =========  ====================  ==============
 Crossing                            c_per_lsb     R2         shortest half (CRO)   slowest start
 ==================================  ============  =========  ====================  ==============
-ff, bcs, 1.08 V, 85 C               0.542         320.9      20.0 (RRO2)           1.01 ns
-ff, bcs, 1.08 V, 0 C                0.425         498.7      21.6 (RRO1)           0.94 ns
-ss, bcs passives, 1.08 V, 0 C       0.380         672.6      26.1 (RRO1)           1.48 ns
-ff, wcs passives, 1.32 V, 85 C      0.416         396.8      17.5 (RRO1)           0.75 ns
-ss, wcs, 1.32 V, 85 C               0.367         609.7      20.4 (RRO1)           0.97 ns
+ff, bcs, 1.08 V, 85 C               0.395         444.0      21.3 (RRO1)           4.50 ns
+ff, bcs, 1.08 V, 0 C                0.321         682.7      22.2 (RRO1)           4.07 ns
+ss, bcs passives, 1.08 V, 0 C       0.306         891.1      26.4 (RRO1)           6.36 ns
+ff, wcs passives, 1.32 V, 85 C      0.296         552.2      18.1 (RRO1)           3.70 ns
+ss, wcs, 1.32 V, 85 C               0.281         833.3      21.0 (RRO1)           4.80 ns
 ==================================  ============  =========  ====================  ==============
 
 With ``en`` low at ff, 1.32 V, 85 C the rings draw 34 nA (CRO), 12 nA (RRO1) and 143 nA (RRO2), each with its enable buffer. Most of the RRO2 figure is the leakage of the 8 um M5 devices of the three cells that park in reset.

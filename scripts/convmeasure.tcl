@@ -53,3 +53,23 @@ proc convmeasure::within {edges from to} {
     }
     return $inside
 }
+
+# read the time at which every count domain had armed
+# The d_cosim wrapper prints one such line when the reference gates open.
+proc convmeasure::parse_armed {text} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "cosim armed *" $line]} {
+            continue
+        }
+        if {![regexp {^cosim armed (\S+)$} $line -> time] || ![string is double -strict $time] || $time < 0} {
+            error "garbled armed line: $line"
+        }
+        lappend found $time
+    }
+    if {[llength $found] != 1} {
+        error "expected one armed line, found [llength $found]"
+    }
+    return [lindex $found 0]
+}

@@ -21,6 +21,22 @@ test parse-4 {two result lines fail} -body {
     convmeasure::parse_cosim "cosim done 1e-6 r1 1 r2 2\ncosim done 2e-6 r1 1 r2 2"
 } -returnCodes error -match glob -result {expected one result line, found 2}
 
+test armed-1 {the armed time is read} -body {
+    convmeasure::parse_armed "noise\ncosim armed 1.2345e-07\ncosim done 2.5e-06 r1 1234 r2 620"
+} -result 1.2345e-07
+
+test armed-2 {a missing armed line fails} -body {
+    convmeasure::parse_armed "cosim done 2.5e-06 r1 1234 r2 620"
+} -returnCodes error -match glob -result {expected one armed line, found 0}
+
+test armed-3 {a garbled armed line fails} -body {
+    convmeasure::parse_armed "cosim armed soon"
+} -returnCodes error -match glob -result {garbled armed line*}
+
+test armed-4 {two armed lines fail} -body {
+    convmeasure::parse_armed "cosim armed 1e-7\ncosim armed 2e-7"
+} -returnCodes error -match glob -result {expected one armed line, found 2}
+
 test error-1 {worst of two, larger second} -body {
     convmeasure::code_error {100 100.25 620 621.5}
 } -result 1.5

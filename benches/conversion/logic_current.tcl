@@ -181,34 +181,34 @@ quit 0
 }]
 }
 
-# PWL points of a reference, in ns: two edges, then half periods from edge 2
-proc ::reatio::logic_current::reference {first fall second half stop} {
+# PWL points, in ns, of a signal that starts low and toggles at each edge time
+proc ::reatio::logic_current::pwl {edges} {
     set points [list 0 0]
     set level 0
-    foreach edge [list $first $fall] {
+    foreach edge $edges {
         lappend points [format %.4fn $edge] $level [format %.4fn [expr {$edge + 0.1}]] [expr {1 - $level}]
         set level [expr {1 - $level}]
-    }
-    set time $second
-    while {$time < $stop + $half} {
-        lappend points [format %.4fn $time] $level [format %.4fn [expr {$time + 0.1}]] [expr {1 - $level}]
-        set level [expr {1 - $level}]
-        set time [expr {$time + $half}]
     }
     return [join [lmap {time value} $points {expr {$value ? "$time {vdd}" : "$time 0"}}]]
 }
 
+# edge times every half period from the first, until one half period past stop
+proc ::reatio::logic_current::train {first half stop} {
+    set edges {}
+    for {set time $first} {$time < $stop + $half} {set time [expr {$time + $half}]} {
+        lappend edges $time
+    }
+    return $edges
+}
+
+# PWL points of a reference: two edges, then half periods from edge 2
+proc ::reatio::logic_current::reference {first fall second half stop} {
+    return [pwl [concat [list $first $fall] [train $second $half $stop]]]
+}
+
 # PWL points of a reference that runs freely from its first rising edge
 proc ::reatio::logic_current::pulses {first half stop} {
-    set points [list 0 0]
-    set level 0
-    set time $first
-    while {$time < $stop + $half} {
-        lappend points [format %.4fn $time] $level [format %.4fn [expr {$time + 0.1}]] [expr {1 - $level}]
-        set level [expr {1 - $level}]
-        set time [expr {$time + $half}]
-    }
-    return [join [lmap {time value} $points {expr {$value ? "$time {vdd}" : "$time 0"}}]]
+    return [pwl [train $first $half $stop]]
 }
 
 # start one deck in the background
@@ -242,17 +242,18 @@ proc ::reatio::logic_current::finish {block pipe dir} {
 }
 
 # four domains, the shared counter, the sequencer and the reference gates
-# Run two decks side by side, one thread each, to halve the wall time.
+# The decks run one after another, so that the bench takes one core, as
+# every sign-off job does.
 proc ::reatio::logic_current::total {q1_mhz header netlist dir} {
-    set domain_pipe [start reatio_domain $q1_mhz $header $netlist $dir]
-    set other_pipe [start reatio_sequencer $q1_mhz $header $netlist $dir]
-    set sequencer [finish reatio_sequencer $other_pipe $dir]
-    set other_pipe [start reatio_counter $q1_mhz $header $netlist $dir]
-    set counter [finish reatio_counter $other_pipe $dir]
-    set other_pipe [start reatio_gate $q1_mhz $header $netlist $dir]
-    set gate [finish reatio_gate $other_pipe $dir]
-    set domain [finish reatio_domain $domain_pipe $dir]
-    return [list [expr {4 * $domain + $counter + $sequencer + $gate}] $domain $sequencer $counter $gate]
+    set currents [dict create]
+    foreach block {reatio_domain reatio_counter reatio_sequencer reatio_gate} {
+        set pipe [start $block $q1_mhz $header $netlist $dir]
+        dict set currents $block [finish $block $pipe $dir]
+    }
+    dict with currents {
+        return [list [expr {4 * $reatio_domain + $reatio_counter + $reatio_sequencer + $reatio_gate}] \
+            $reatio_domain $reatio_sequencer $reatio_counter $reatio_gate]
+    }
 }
 
 # command line: logic_current.tcl [q1 MHz] [run folder]

@@ -221,24 +221,20 @@ proc ringsim::finish {pipe folder} {
 # run several rings at once
 # Each job is ring, vdd, temperature and tag; the result maps tags to measurements.
 proc ringsim::run {setup jobs} {
-    set running {}
-    foreach job $jobs {
-        lassign $job ring vdd temp tag
-        set folder [write_deck $setup $ring $vdd $temp $tag]
-        lappend running [list $tag $ring $vdd $folder [start $folder]]
-    }
+    # One ngspice at a time, so that a bench takes one core as every
+    # sign-off job does.
     variable fewest_rises
     set results [dict create]
     set problems {}
-    foreach item $running {
-        lassign $item tag ring vdd folder pipe
-        if {[catch {finish $pipe $folder} message]} {
+    foreach job $jobs {
+        lassign $job ring vdd temp tag
+        set folder [write_deck $setup $ring $vdd $temp $tag]
+        if {[catch {finish [start $folder] $folder} message]} {
             lappend problems $message
             continue
         }
         if {[catch {measure $folder $vdd} measured] || [dict get $measured rises] < $fewest_rises} {
             # run again for longer
-            set temp [lindex [lsearch -inline -index 3 $jobs $tag] 2]
             set folder [write_deck $setup $ring $vdd $temp $tag 2.0]
             if {[catch {finish [start $folder] $folder} message]} {
                 lappend problems $message

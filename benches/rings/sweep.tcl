@@ -7,7 +7,7 @@ set supplies {1.08 1.2 1.32}
 set temperatures {0 27 85}
 
 # every ring at every point
-puts "ringsweep: schematic rings with estimated wire loads, corner [dict get $setup corner]"
+puts "ringsweep: rings from the sign-off netlist, corner [dict get $setup corner]"
 set jobs {}
 foreach vdd $supplies {
     foreach temp $temperatures {

@@ -2,47 +2,40 @@
 
 Reatio is an on-die temperature sensor IP for a CMOS image sensor on IHP SG13G2. It digitises the die temperature for per-frame dark-current and black-level correction, and it rejects the sensor's noisy 1.08 to 1.32 V core supply by relative reference modeling: it measures ratios of ring-oscillator periods and needs no bandgap. A fast conversion of 4 us or less fits in line blanking. A fine mode with a twelve-times-longer window gives finer codes. The host turns the raw codes into temperature and supply with a nine-point calibration.
 
-The sensor is built at transistor level in sg13_lv devices. Leaf cells are xschem schematics in `cells/`, the levels above them are SPICE in `netlist/`, and the conversion logic is SystemVerilog in `rtl/`.
+The sensor is built at transistor level in sg13_lv devices. Leaf cells are xschem schematics in `cells/`, the levels above them are SPICE in `netlist/`, the three rings are drawn in Magic by `layout/osc.tcl`, and the conversion logic is SystemVerilog in `rtl/`.
 
 ```
- en ─┬──────────────────────────────────────────────────────────────┐
-     ▼                                                              ▼
+ en ─┬─────────────────────────────────────────────────────────────────┐
+     ▼                                                                 ▼
  header, discharge, rail-good ── vdd_sw, rail_good ──► conversion logic (on vdd_sw)
-     │ always on                                       4 count domains (q1, q2, both edges)
-     ▼                                                 clk domain: sync, FSM, timeout, sums
- CRO ──► TSPC Johnson ÷4 ── q1, q2 (quadrature) ────►   │
- RRO1 NAND + MOS caps ──── rro1 ───────────────────►   │── r1[15:0], r2[15:0], done
- RRO2 thyristor cells ──── rro2 ───────────────────►   │      through AND isolation (en)
-          ◄── ref_en, stop (gated by en) ──────────────┘◄── fine, clk (50 MHz)
+     │ always on                                       clk gated and outputs isolated
+     ▼                                                 by en and rail_good (always on)
+ ring_en = en · rail_good · /stop (always-on gate)       │
+     │                                                   │ 4 count domains, one shared
+     ▼                                                   │ counter of q1 periods
+ drawn core: CRO ──► buffer ─► TSPC ÷4 ── q1, q2, q1b, q2b (matched drivers) ──►│
+             RRO1 NAND + MOS caps ─► buffer ── rro1 ─► clock gate ─►│ references
+             RRO2 thyristor cells ─► buffer ── rro2 ─► clock gate ─►│ gated on all armed
+          ◄── stop ──────────────────────────────────────────────────┘◄── fine, clk (50 MHz)
+                                                           r1[15:0], r2[15:0], done ──►
 ```
 
-The compared ring (CRO) of plain inverters is divided by four into two quadrature clocks, and four count domains count both edges of both clocks over 8 periods of RRO2 and 16 periods of RRO1 (fast mode). R2 = 8 · T_RRO2 / T_CRO falls with temperature because the thyristor-style cells of RRO2 speed up when hot, while a common supply shift cancels in the ratio. R1 = 16 · T_RRO1 / T_CRO tracks the supply because the MOS-capacitor load of RRO1 makes its delay move with supply more steeply than an inverter's.
+The compared ring (CRO) of plain inverters is divided by four into four clocks whose rising edges fall on four successive CRO edges, and four count domains, one on each clock, count the CRO over 8 periods of RRO2 and 16 periods of RRO1 (fast mode). R2 = 8 · T_RRO2 / T_CRO falls with temperature because the thyristor-style cells of RRO2 speed up when hot, while a common supply shift cancels in the ratio. R1 = 16 · T_RRO1 / T_CRO tracks the supply because the MOS-capacitor load of RRO1 makes its delay move with supply more steeply than an inverter's. All three rings start from en through the always-on gate, each drives its output through a buffer inside its drawn cell, and each reference enters the logic through a clock gate that opens once every domain has armed.
 
-## Results
+![Oscillator core layout](doc/layout.png)
 
-Every figure below comes from the schematic with estimated wire loads: the leaf cells and the SPICE levels above them, with the logic under d_cosim (Icarus inside ngspice) during the conversion and as its synthesized netlist on kit cells for the current rows. No block is drawn yet. The figures are those of the last CI run, `signoff run signoff/reatio.toml -j 8` called by `make test` in a clean clone, whose verdict was SIGNOFF OPEN. Worst is the worst value over the corners, temperatures and samples that the row names.
+The drawn oscillator core, `reatio_osc` (RRO1, CRO, RRO2 from left to right, 250.6 um by 21 um), as written by `make layout` and drawn by `make layout-picture`.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| conversion_time | 4 us or less | 2.487 us | slow | 1.167 to 2.487 us | met on the schematic |
-| function_typical | 1 LSB or less | 0.449 LSB | typical | | met on the schematic |
-| function | 1 LSB or less | 0.915 LSB | sf | 0.360 to 0.915 LSB | met on the schematic |
-| resolution | 1.0 C/LSB or less | 0.563 C/LSB | fast, 85 C | 0.282 to 0.563 C/LSB | met on the schematic |
-| resolution_mismatch | 1.0 C/LSB or less | 0.463 C/LSB | typical, 85 C, 16 samples | 0.293 to 0.463 C/LSB | met on the schematic |
-| startup | 50 ns or less | 1.631 ns | slow, 16 samples | 1.327 to 1.631 ns | met on the schematic |
-| counter_clock | 250 MHz or less | 205.6 MHz | fast, 0 C | 97.1 to 205.6 MHz | met on the schematic |
-| supply_current | 600 uA or less | 449.4 uA | typical | rings, prescaler and switch 149.0 uA, logic 300.5 uA | met on the schematic |
-| power_down_current | 2 uA or less | 0.501 uA | fast | | met on the schematic |
-| prescaler_parked (project row) | 0.6 uA or less | 0.137 uA | fast | after 20 us parked | met on the schematic |
-| supply_rejection (stretch) | under 5 C | 3.996 C | sf, 27 C | 1.746 to 3.996 C | met on the schematic |
-| logic_bench | 0 failures | 0 | RTL in Icarus | 17 cases | met |
-| logic_reset | 0 unknown outputs | 0 | RTL in Icarus | | met |
-| agreement, temperature_error, supply_error, fine_resolution (stretch) | | | | | not measured, the model is not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | not measured, the flow is not built yet |
+| Cell | Area | Extracted wiring capacitance | Stage nodes |
+|---|---|---|---|
+| reatio_cro | 34.0 x 21.0 um, 714 um² | 22.2 fF | 3.1 to 4.2 fF a node |
+| reatio_rro1 | 72.0 x 21.0 um, 1512 um² | 111.2 fF | 10.2 to 11.4 fF a node |
+| reatio_rro2 | 144.6 x 21.0 um, 3037 um² | 134.2 fF | 6.7 to 12.3 fF a node |
+| reatio_osc | 250.6 x 21.0 um, 5263 um² | 266.7 fF | |
 
-The codes of the fast conversions were r1 701 and r2 593 at typical, r1 820 and r2 875 at slow, and r1 615 and r2 318 at fast (`signoff sim signoff/reatio.toml conversion --corner C`, schematic). The shortest reference half-period was 4.54 q1 periods (RRO1 at fast), above the four that the synchronizers need. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. CI took 1371 s and 1255 s of wall time on 8 cores in its last two runs.
+The wiring figures are the sums of the extracted wiring capacitors of each cell (`signoff extract`), without device capacitance; `doc/layout.rst` has them node by node, with the floorplan, the matching choices and the rule checks.
 
-Some budgets of the plan are missed while the rows hold. The logic draws 300.5 uA on kit cells against its 200 uA budget, R2 moves by +33% at ss and -26% at ff against a spread of 12%, and R2 at typical is 593 against 620. The block documents in `doc/` give the causes.
+@@RESULTS@@
 
 ## Ports
 
@@ -57,17 +50,19 @@ Some budgets of the plan are missed while the rows hold. The logic draws 300.5 u
 
 ## Getting started
 
-The project needs the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the machine's EDA tools on PATH (ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, Magic, KLayout), a Python with the klayout module as `PYTHON_EXE` (default `python3`), the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, the project's sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-Run one fast conversion at the typical corner, which prints r1 and r2 among its figures:
+Run one fast conversion of the whole circuit at the typical corner, with the rings extracted, which prints r1, r2 and the conversion time among its figures:
 
     make convert
 
-Build everything from source, run the unit tests and run `signoff run` on every configuration in `signoff/`:
+It builds the cells, the logic and the layout first, and @@CONVERTTIME@@
+
+Build everything from source, run the unit tests and the project's layout rule checks, and run `signoff run` on every configuration in `signoff/`, one job a core:
 
     make test
 
-`.ci/run` installs the Debian packages that these use and calls `make test`.
+@@TESTTIME@@ `.ci/run` installs the Debian packages that these use, checks the tools, calls `make test` from an empty HOME and prints the core count, the wall time and the CPU time.
 
 ## Layout of the repository
 
@@ -78,6 +73,8 @@ Build everything from source, run the unit tests and run `signoff run` on every 
 | rtl/ | conversion logic |
 | benches/ | ngspice decks and command benches |
 | scripts/ | measurement and netlist scripts |
+| layout/ | Magic Tcl script of the oscillator core, the project's own rule checks |
+| mk/ | make rules of the logic, layout and rule checks |
 | flow/ | synthesis script |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | tcltest suites and their inputs |
