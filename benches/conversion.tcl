@@ -166,7 +166,11 @@ set r2 [dict get $result r2]
 
 # measure the rings in the same run
 # The reference gates open when every domain has armed, so edge 1 is the first
-# rising edge of each reference after that.
+# rising edge of each reference that reaches the logic after that. The input
+# bridge of the d_cosim model passes every edge 1 ns late, so that is the
+# first analog edge after the armed time less 1 ns.
+set bridge_delay 1e-9
+set gate_open [expr {$armed_s - $bridge_delay}]
 puts "conversion: measuring ring periods"
 set table [ringmeasure::read_table waves.txt]
 set times [ringmeasure::column $table time]
@@ -178,8 +182,8 @@ set figures {}
 set shortest_halves {}
 foreach ring {rro1 rro2} window [list $window1 $window2] code [list $r1 $r2] {
     set values [ringmeasure::column $table v($ring)]
-    set rises [ringmeasure::after [ringmeasure::crossings $times $values $threshold rise] $armed_s]
-    set falls [ringmeasure::after [ringmeasure::crossings $times $values $threshold fall] $armed_s]
+    set rises [ringmeasure::after [ringmeasure::crossings $times $values $threshold rise] $gate_open]
+    set falls [ringmeasure::after [ringmeasure::crossings $times $values $threshold fall] $gate_open]
     if {[llength $rises] < $window + 2} {
         fail "$ring gave [llength $rises] rising edges after arming, fewer than [expr {$window + 2}]"
     }

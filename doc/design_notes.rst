@@ -103,76 +103,96 @@ The whole-circuit conversion with the three rings extracted, the four-phase pres
 Simulation cost
 ---------------
 
-@@CPU@@
+CPU time of one run of each bench, on this machine, one ngspice thread a run,
+with the rings extracted (``signoff sim signoff/reatio.toml BENCH --corner C``
+unless named otherwise). The CI run's total is in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One run
+     - Runs in ``signoff run``
+   * - conversion, whole circuit
+     - 15.3 min typical, 21.1 slow, 13.0 fast, 14.5 sf, 15.5 fs
+     - five corners
+   * - conversion, logic-current decks (at typical only)
+     - 11.5 min (four decks in turn)
+     - one
+   * - resolution
+     - 1.0 min typical, 2.1 slow (0 and 85 C)
+     - five corners, and 16 samples at typical
+   * - supply_rejection
+     - 1.0 min typical
+     - five corners
+   * - startup, from the en pin
+     - 0.6 min a sample at slow
+     - 16 samples at slow
+   * - counter_clock
+     - 1.4 min typical (0, 27 and 85 C)
+     - five corners, 16 samples at typical, and the prescaler fault at five corners
+   * - power_down
+     - 3.7 min fast
+     - one
+   * - prescaler_parked
+     - 1.0 min fast
+     - one
+   * - startup of the drawn core (``signoff/oscillators.toml``)
+     - about 0.7 min a sample at slow
+     - 16 samples at slow
+
+Before the three changes above the whole conversion at typical did not finish
+within the bench's 45 minutes.
 
 Step halving
 ------------
 
-Rings
-~~~~~
+Every deck takes its maximum step from the compared ring's stage delay: the
+conversion and the ring benches a twelfth of the stage delay estimated for
+their own corner (``benches/conversion.tcl``, ``benches/rings/ringsim.tcl``),
+the counter_clock deck 8 ps, under a twelfth of the shortest stage delay over
+the corners (120 ps at ff, 1.32 V, 0 C). Decks in which no ring runs take the
+step that their own edges need. Each was run again at the slow corner with
+every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
+``.tran`` line edited in a copy for the plain decks), extracted rings.
 
-At typical, halving every step (CRO 5 ps to 2.5 ps, RRO1 and RRO2 100 ps to 50 ps) moves c_per_lsb by 0.3% at 0 C and 0.2% at 85 C, R2 by 0.14%, the RRO1 period by 0.01%, and r2_error_c from 2.10 C to 2.05 C. slowest_ns is unchanged.
-
-Prescaler and power switch
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table:: Step halving
+.. list-table:: Step halving at slow (ss, 1.08 V, 0 C, wcs)
    :header-rows: 1
 
-   * - Testbench
-     - Corner
+   * - Bench
      - Figure
      - At the step
      - At half the step
-   * - counter_clock
-     - typical
-     - q1_to_q2_periods
-     - 0.99231 (2 ps)
-     - 0.99231 (1 ps)
-   * - prescaler/speed.sp
-     - typical
-     - supply current at 1000 MHz (uA)
-     - 50.500 (2 ps)
-     - 50.498 (1 ps)
-   * - power_switch/switch.sp
-     - typical
-     - droop peak (mV)
-     - 10.051 (10 ps)
-     - 10.053 (5 ps)
-   * - prescaler/parked.sp
-     - fast
-     - parked total (uA)
-     - 0.13673 (1 ns)
-     - 0.13673 (0.5 ns)
+   * - conversion (17.8 ps and 8.91 ps)
+     - time_us; r1, r2; rro1_expected, rro2_expected; cro_mhz; core_ua
+     - @@HALF_A@@
+     - @@HALF_B@@
+   * - resolution
+     - c_per_lsb at 0 and 85 C; R2 at 0 C
+     - 0.2272, 0.2881; 1155.8
+     - 0.2271, 0.2882; 1156.2
+   * - supply_rejection
+     - r2_error_c; r2_supply_per_v
+     - 4.216 C; 0.0694 /V
+     - 4.337 C; 0.0721 /V
+   * - counter_clock (8 ps and 4 ps)
+     - clock_mhz and q1 MHz at 0 C; phase_error
+     - 424.0, 106.006; 0.01605
+     - 424.1, 106.027; 0.01607
+   * - startup
+     - slowest_ns
+     - 6.782, 6.796 (two samples)
+     - 6.789, 6.803 (two samples)
+   * - power_down (1 ns and 0.5 ns)
+     - supply_ua; clk_driver_ua
+     - 0.00319; 0.955
+     - 0.00324; 0.954
+   * - prescaler_parked (1 ns and 0.5 ns)
+     - parked_total_ua
+     - 0.000206
+     - 0.000206
 
-Whole circuit
-~~~~~~~~~~~~~
+The supply_rejection figure is a difference of three R2 values over a slope,
+so it moves by 3% where R2 itself moves by 0.03%. The logic-current decks
+run at typical only, where their supply current is judged.
 
-The conversion bench was run at typical with its maximum step of 10 ps and again with every step halved (``REATIO_STEP_SCALE=0.5``, which also halves the steps of the two logic-current decks). The codes and the conversion time do not move beyond one count, and the periods move by less than 0.1%.
-
-.. list-table:: Conversion at typical
-   :header-rows: 1
-
-   * - Figure
-     - 10 ps (logic 40 and 50 ps)
-     - 5 ps (logic 20 and 25 ps)
-   * - time_us
-     - 1.4673
-     - 1.4673
-   * - r1, r2
-     - 701, 593
-     - 702, 593
-   * - rro1_expected, rro2_expected
-     - 701.29, 592.55
-     - 701.67, 592.88
-   * - code_error_lsb
-     - 0.448
-     - 0.328
-   * - cro_mhz
-     - 597.43
-     - 597.89
-   * - rings_ua, logic_ua
-     - 148.95, 300.49
-     - 149.04, 300.77
-
-The power-down deck was not step-halved. It averages a static leakage from a transient whose maximum step only sets how finely the clk edges into the unpowered logic are resolved.

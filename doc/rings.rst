@@ -81,34 +81,40 @@ Proc                                              Returns
 Results
 -------
 
-These figures come from ``signoff sim`` runs of the three benches and of the sweep on the schematic, at the five sign-off corners and over the 16 fixed-seed mismatch samples where a row asks for them.
+These figures come from the drawn and extracted rings: the sweep from
+``signoff sim build/sweep.toml ringsweep --corner typical,slow,fast,sf,fs``
+(a copy of ``signoff/reatio.toml`` with the sweep as a command bench), the
+currents and resolution from ``signoff sim signoff/reatio.toml resolution``,
+and the rows over every corner and sample from the CI run (README).
 
 ==========================================  ===========================  =========================
 Figure                                      Result                       Budget or row
 ==========================================  ===========================  =========================
-CRO frequency, typical                      597.6 MHz                    600 MHz
-CRO frequency, ff, 1.32 V, 0 C              821.9 MHz (stage 122 ps)     900 MHz or less, stage 100 ps or more
-CRO current, typical                        64.4 uA                      80 uA
-RRO2 period, typical                        123.8 ns                     130 ns
-RRO2 current, typical                       20.9 uA                      50 uA
-RRO1 period, typical                        73.4 ns                      70 ns
-RRO1 current, typical                       11.6 uA                      50 uA
-R2, typical                                 591.7                        620
-R2 slope over 0 to 85 C, every corner      -0.43 to -0.52 %/C           -0.35 to -0.6 %/C
-R2 local slope at 0 and 85 C, every corner  -0.41 to -0.56 %/C           -0.35 to -0.6 %/C
-R2 supply coefficient, every corner         -0.080 to +0.011 /V          0.15 /V or less
-R2 at ss, ff, sf, fs (1.2 V, 27 C)          +33%, -26%, -4.6%, +4.9%      within 12%
-R1 supply coefficient, every corner         -0.53 to -0.77 /V            0.3 /V or more
-R1 temperature coefficient, every corner    -0.036 to +0.006 %/C         0.05 %/C or less
-resolution, every corner, 0 and 85 C        0.28 to 0.56 C/LSB           1.0 C/LSB (row resolution)
-resolution, 16 samples, 0 and 85 C          0.29 to 0.46 C/LSB           1.0 C/LSB (row resolution_mismatch)
-startup, slow, 16 samples                   1.33 to 1.63 ns              50 ns (row startup)
-supply_rejection, every corner, 27 C        1.7 to 4.0 C                 5 C (stretch row)
-shortest RRO2 half period                   19.6 CRO periods (fast, 85 C)   16
-shortest RRO1 half period                   18.2 CRO periods (fast, 85 C)   16
+CRO frequency, typical, 27 C                567.1 MHz                    600 MHz
+CRO frequency, ff, 1.32 V, 0 C              787.2 MHz (stage 127 ps)     900 MHz or less, stage 100 ps or more
+CRO current with its buffer, typical        84.5 uA at 0 C, 72.2 at 85 C 80 uA
+RRO2 period, typical, 27 C                  177.7 ns                     130 ns or more
+RRO2 current, typical                       18.8 uA at 0 C, 20.8 at 85 C 50 uA
+RRO1 period, typical, 27 C                  80.2 ns                      70 ns
+R2, typical, 1.2 V, 27 C                    806.4                        620 or more
+R2 slope over 0 to 85 C, every corner      -0.40 to -0.51 %/C           -0.35 to -0.6 %/C
+R2 supply coefficient, every corner         -0.045 to +0.069 /V          0.15 /V or less
+R2 at ss, ff, sf, fs (1.2 V, 27 C)          +31.3%, -25.5%, -5.2%, +5.6%  within 12%
+R1 supply coefficient, every corner         -0.49 to -0.73 /V            0.3 /V or more
+R1 temperature coefficient, every corner    -0.036 to +0.005 %/C         0.05 %/C or less
+@@RINGROWS@@
 ==========================================  ===========================  =========================
 
-R2 ranges from 316 (fast, 85 C) to 875 (slow, 0 C). A fine conversion at the slow corner therefore counts about 2625 per domain, inside 12 bits but 1% above the 2600 budget. The R2 process spread misses its budget at ss and ff. At 1.2 V and 27 C the MOS corner alone moves R2 by +17.8% (ss) and -16.3% (ff). The wcs resistor corner adds 6.8% and the wcs capacitor corner 5.8%, because the ramp current follows the resistor and the ramp follows the MIM capacitor fully, while the CRO follows the capacitor only in part. The locked rows that depend on the spread (resolution, half period, counter width) are met, and the calibration removes the offset. R2 at typical and the RRO2 period sit 5% below their budgets, and R2 at fast, 85 C sits below the 370 that the plan allows. Resolution there is still 0.56 C/LSB.
+R2 ranges from 444 (fast, 85 C) to 1177 (slow, 0 C). A fine conversion at
+the slow corner therefore counts about 3 R2, 3530 a domain, inside the 4,000
+budget and the 12-bit counter. The R2 process spread still misses its 12%
+budget at ss and ff; it comes from the MOS, resistor and capacitor corners of
+the ramp, not from the bias mirror (``doc/design_notes.rst``). The locked rows
+that depend on it (resolution, half period, counter width, conversion time)
+are met, and the calibration removes the offset. The CRO with its output
+buffer draws 84.5 uA at typical and 0 C, over its 80 uA budget; by an
+estimate from the ring's current before the buffer was added, the buffer takes
+10 to 15 uA of it. The supply_current row is met with margin (README).
 
 Checks outside the corners
 --------------------------

@@ -19,7 +19,10 @@ aout [ctrl_stop_d ctrl_done_d] [ctrl_stop ctrl_done] reatio_dac
 
 * Give the input bridge one threshold, because a band between in_low and in_high
 * yields an unknown state that Icarus counts as an extra clock edge.
-.model reatio_adc adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd})
+* The bridge passes each edge 1 ns late (XSPICE's default, stated here), the
+* same for every input, and the conversion bench allows for it when it finds
+* the first reference edge after the domains have armed.
+.model reatio_adc adc_bridge(in_low = {0.5 * vdd} in_high = {0.5 * vdd} rise_delay = 1n fall_delay = 1n)
 .model reatio_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 80p t_fall = 80p)
 .model reatio_logic_model d_cosim simulation = "ivlng" sim_args = ["reatio_cosim.vvp"]
 
