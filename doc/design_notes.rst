@@ -165,8 +165,8 @@ every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
      - At half the step
    * - conversion (17.8 ps and 8.91 ps)
      - time_us; r1, r2; rro1_expected, rro2_expected; cro_mhz; core_ua
-     - @@HALF_A@@
-     - @@HALF_B@@
+     - 3.5077 us; 843, 1156; 842.66, 1155.30; 423.62 MHz; 150.37 uA (21.1 CPU min)
+     - 3.5077 us; 843, 1156; 843.42, 1156.35; 424.01 MHz; 150.51 uA (37.7 CPU min)
    * - resolution
      - c_per_lsb at 0 and 85 C; R2 at 0 C
      - 0.2272, 0.2881; 1155.8
