@@ -86,7 +86,9 @@ Logic current over budget.
 Whole circuit
 -------------
 
-The counter-clock bench first ran for 60 ns. At the slow corner and 85 C the compared ring runs near 370 MHz, so the 24th clock edge that the bench measures to fell past the end of the run and ngspice stopped with a measurement out of its interval. The run is now 100 ns long, which holds 24 edges at the slowest corner with room for start-up.
+The counter-clock bench first ran for 60 ns. At the slow corner and 85 C the compared ring runs near 370 MHz, so the 24th clock edge that the bench measures to fell past the end of the run and ngspice stopped with a measurement out of its interval. The run was then made 100 ns long. With the four-phase prescaler and the extracted CRO the bench measures from clock edge 6 to edge 22 and from q1 edge 2 to edge 5, which end before 60 ns at slow and 85 C (CRO 365 MHz), so the run is now 70 ns at an 8 ps step; the 60 ns run first tried with the extracted CRO stopped at slow and 85 C for the same reason as before.
+
+The planted divide-by-two prescaler fault was first not caught. The phase spacing was measured by a post step of the counter_clock bench, and with the fault the four phases no longer come in order, so the post step stopped with "fewer than two full cycles with every phase in order" and took the bench's q1 frequency with it: the counter_clock row read no value instead of failing (CI run, ``signoff run signoff/reatio.toml``, faults). The spacing is now measured by a bench of its own, domain_phase, on the same deck, so the counter_clock row sees the doubled q1 frequency.
 
 The power-down bench first ran 400 ns at a 0.5 ns maximum step. With the synthesized logic on kit cells (about 1600 cells) a time point costs about 0.7 s of CPU at the fast corner and the operating point about 130 s, so the run took more than 20 minutes. The bench now starts from the operating point with en low and averages over two clk periods of a 60 ns run at a 1 ns maximum step. A 12 ns trial of the same deck gave 0.467 uA at the fast corner.
 
@@ -143,6 +145,43 @@ unless named otherwise). The CI run's total is in the README.
 
 Before the three changes above the whole conversion at typical did not finish
 within the bench's 45 minutes.
+
+Whole-circuit crossings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole conversion was run once at each of two crossings of the
+specification's ranges, outside CI, with ``benches/conversion.tcl --codes``
+and a corner header of its own (extracted rings). Both convert within every
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - time_us
+     - r1, r2
+     - code error
+     - shortest half period
+     - core_ua
+   * - ff, 1.08 V, 85 C, wcs passives
+     - 1.706
+     - 696, 558
+     - 0.632 LSB
+     - 5.12 q1 periods
+     - 198.7 uA
+   * - ss, 1.32 V, 0 C, bcs passives
+     - 1.908
+     - 731, 904
+     - 0.367 LSB
+     - 5.46 q1 periods
+     - 271.3 uA
+
+The first run of the ff crossing stopped in the bench's measurement: an RRO1
+edge fell 0.6 ns before the armed time that Icarus printed, and the bench took
+the next edge as edge 1 while the logic, which sees every edge through the
+input bridge 1 ns late, had taken this one. The bench now allows for the
+bridge delay, and the figures above for that run were measured again from its
+saved waveforms with the corrected rule.
 
 Step halving
 ------------

@@ -125,7 +125,7 @@ The first circuit that converted at every corner was read again (netlists, bench
    * - C1
      - Two of the four domain clocks were made in the logic by inverters (``~q1``, ``~q2``), each an inv_1 on about 95 fF, so two sampling phases lagged by 0.1 to 0.2 CRO periods. d_cosim with zero-delay RTL inverters could not show it.
      - The prescaler makes all four phases, each from its own TSPC flip-flop and an identical driver (``reatio_buf``), on four successive CRO edges, and the logic takes four clock inputs. The four nets carry the logic's real input pins and wire-load capacitors in every bench.
-     - Project rows domain_phase (every corner) and domain_phase_mismatch (16 samples at typical), bench counter_clock, figure phase_error. With the extracted CRO and the logic's own clock-pin and wire loads on the four nets (20, 12, 20 and 20 gate pins), the worst spacing error is 0.014 CRO periods at typical and 0.016 at slow (``signoff sim signoff/reatio.toml counter_clock --corner C``), against 0.1 to 0.2 for the inverter-made phases.
+     - Project rows domain_phase (every corner) and domain_phase_mismatch (16 samples at typical), bench domain_phase (the counter_clock deck with ``benches/prescaler/phases.tcl``), figure phase_error. Over 16 mismatch samples at typical the worst is 0.019. With the extracted CRO and the logic's own clock-pin and wire loads on the four nets (20, 12, 20 and 20 gate pins), the worst spacing error is 0.014 CRO periods at typical and 0.016 at slow (CI run, ``signoff run signoff/reatio.toml``), against 0.1 to 0.2 for the inverter-made phases.
    * - C2
      - ``rro1`` and ``rro2`` were stage nodes of the rings and went straight to four synchronizers, so each domain saw RRO1's slow edge at its own trip point, and each ring carried a load that no ring bench had.
      - Each ring drives its output through a three-inverter buffer (``reatio_ringbuf``) inside its drawn cell, so the buffer's load is extracted, and each reference reaches the logic through one clock gate. Every ring bench loads the output with the pins that the IP puts there (the prescaler's clock root on the CRO, a kit clock gate on each reference) and a wire estimate. ``benches/conversion/reatio_cosim.inc`` puts the logic's real input pins and wire loads on every input (``build/logic/reatio_cosim_ports.spice``, written by ``make logic``), with the synthesized isolation gates on ``stop`` and ``done``.

@@ -126,8 +126,8 @@ with 100 ps edges through a kit sg13g2_buf_2.
    * - Testbench
      - Contents
      - Maximum step
-   * - counter_clock
-     - compared ring and prescaler, q1 frequency and duty, the spacing of the four phases (``phase_error``, by ``benches/prescaler/phases.tcl``)
+   * - counter_clock and domain_phase
+     - compared ring and prescaler (``benches/counter_clock.sp``), q1 frequency and duty; domain_phase runs the same deck and measures the spacing of the four phases from its waveforms (``phase_error``, by ``benches/prescaler/phases.tcl``), so that a prescaler with its phases out of order, which has no spacing to measure, still shows its q1 frequency
      - 8 ps, a twelfth of the shortest CRO stage delay over the corners
    * - prescaler/speed.sp
      - prescaler at 250, 600 and 1000 MHz, division ratio, duty, delay, supply current
@@ -164,15 +164,15 @@ were run by hand at the three corners with the sign-off corner settings
      - Budget
    * - q1 from the compared ring at 0 and 85 C (MHz)
      - counter_clock
-     - @@CC_TYP@@
-     - @@CC_SLOW@@
-     - @@CC_FAST@@
+     - 150.1, 126.4
+     - 106.0, 91.3
+     - 196.6, 163.3
      - 250 or less
    * - worst phase spacing error (CRO periods)
-     - counter_clock
-     - @@PH_TYP@@
-     - @@PH_SLOW@@
-     - @@PH_FAST@@
+     - domain_phase
+     - 0.014
+     - 0.016
+     - 0.012
      - 0.05 (row domain_phase)
    * - division ratio at 250, 600, 1000 MHz
      - prescaler/speed.sp

@@ -102,7 +102,13 @@ R2 supply coefficient, every corner         -0.045 to +0.069 /V          0.15 /V
 R2 at ss, ff, sf, fs (1.2 V, 27 C)          +31.3%, -25.5%, -5.2%, +5.6%  within 12%
 R1 supply coefficient, every corner         -0.49 to -0.73 /V            0.3 /V or more
 R1 temperature coefficient, every corner    -0.036 to +0.005 %/C         0.05 %/C or less
-@@RINGROWS@@
+resolution, every corner, 0 and 85 C        0.23 to 0.40 C/LSB           1.0 C/LSB (row resolution)
+resolution, 16 samples, 0 and 85 C          0.24 to 0.34 C/LSB           1.0 C/LSB (row resolution_mismatch)
+startup from the en pin, slow, 16 samples   6.67 to 6.97 ns              50 ns (row startup)
+startup of the drawn core, slow, 16 samples 2.20 to 2.48 ns              50 ns (oscillators row startup)
+supply_rejection, every corner, 27 C        1.63 to 4.22 C               5 C (stretch row)
+shortest RRO2 half period                   27.1 CRO periods (fast, 85 C)  16
+shortest reference half period in q1        4.69 (RRO1, fast)            4 (row reference_half_period)
 ==========================================  ===========================  =========================
 
 R2 ranges from 444 (fast, 85 C) to 1177 (slow, 0 C). A fine conversion at
