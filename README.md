@@ -64,7 +64,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 | agreement, temperature_error, supply_error, fine_resolution (stretch) | | | | | not measured, the model is not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not measured, the flow is not built yet |
 
-The codes of the fast conversions were r1 727 and r2 807 at typical, r1 843 and r2 1156 at slow, and r1 643 and r2 442 at fast. Both planted faults of the IP and the layout fault of the core are caught. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. The CI run took 2012 s of wall time and 172.1 CPU minutes on 8 cores.
+The codes of the fast conversions were r1 727 and r2 807 at typical, r1 843 and r2 1156 at slow, and r1 643 and r2 442 at fast. Both planted faults of the IP and the layout fault of the core are caught. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. The last CI run took 2144 s of wall time and 188.9 CPU minutes on 8 cores; the run before it, whose prescaler fault was not yet caught and so stopped early, took 2012 s and 172.1 CPU minutes.
 
 Some budgets of the plan are missed while the rows hold: R2 moves by +31% at ss and -26% at ff against a spread of 12%, and the CRO with its output buffer draws 84.5 uA at typical and 0 C against 80 uA. The block documents in `doc/` give the causes, `doc/design_review.rst` the review's cases and their runs, and `doc/design_notes.rst` the failures met on the way, the step-halving runs and the CPU time of each bench.
 
@@ -93,7 +93,7 @@ Build everything from source, run the unit tests and the project's layout rule c
 
     make test
 
-It took 34 minutes of wall time (2012 s) and 172 CPU minutes on 8 cores in CI, one job a core. `.ci/run` installs the Debian packages that these use, checks the tools, calls `make test` from an empty HOME and prints the core count, the wall time and the CPU time.
+It took 36 minutes of wall time (2144 s) and 189 CPU minutes on 8 cores in the last CI run, one job a core, which is over the 180 CPU minutes that a 2-core machine allows within 120 minutes (`signoff/pending`). `.ci/run` installs the Debian packages that these use, checks the tools, calls `make test` from an empty HOME and prints the core count, the wall time and the CPU time.
 
 ## Layout of the repository
 
