@@ -83,10 +83,26 @@ Logic current over budget.
    saving of 139 uA against the old structure without wire loads. The
    attempts before this one were not recorded one by one.
 
+Domain current deck missed a capture.
+   The domain deck of ``benches/conversion/logic_current.tcl`` gave 27.70 uA
+   at the q1 of the typical conversion, 141.58 MHz, and 36.74 uA at
+   141.19 MHz. Its references toggled every 35 ns and 65 ns after their two
+   short pulses, fixed times against a clock of the corner's q1, and near
+   141.5 MHz RRO2's falling edge met a rising clock edge: at 141.58 MHz it was
+   synchronized one cycle late, and its capture fell past the end of the
+   average, which then held one reference edge instead of two. A sweep of q1
+   read 38.50, 38.57, 36.78, 36.74, 27.47, 27.45 and 28.67 uA at 120, 135,
+   141.0, 141.19, 141.58, 142 and 150 MHz (320 ps maximum step, scratch runs
+   of the deck). Every reference edge is now placed in q1 periods, a quarter
+   period after a clock edge, with one falling edge of each reference inside
+   the eight averaged cycles; the deck reads 34.11, 40.11, 40.25 and 56.01 uA
+   at 120, 141.19, 141.58 and 196 MHz. The four domains thus draw about
+   50 uA more than the CI figures before the repair showed.
+
 Whole circuit
 -------------
 
-The counter-clock bench first ran for 60 ns. At the slow corner and 85 C the compared ring runs near 370 MHz, so the 24th clock edge that the bench measures to fell past the end of the run and ngspice stopped with a measurement out of its interval. The run was then made 100 ns long. With the four-phase prescaler and the extracted CRO the bench measures from clock edge 6 to edge 22 and from q1 edge 2 to edge 5, which end before 60 ns at slow and 85 C (CRO 365 MHz), so the run is now 70 ns at an 8 ps step; the 60 ns run first tried with the extracted CRO stopped at slow and 85 C for the same reason as before.
+The counter-clock bench first ran for 60 ns. At the slow corner and 85 C the compared ring runs near 370 MHz, so the 24th clock edge that the bench measures to fell past the end of the run and ngspice stopped with a measurement out of its interval. The run was then made 100 ns long. With the four-phase prescaler and the extracted CRO the bench measures from clock edge 6 to edge 22 and from q1 edge 2 to edge 5, which end before 60 ns at slow and 85 C (CRO 365 MHz), so the run is now 70 ns at an 8 ps step; the 60 ns run first tried with the extracted CRO stopped at slow and 85 C for the same reason as before. To save CPU time the bench now measures from clock edge 6 to edge 14 and from q1 edge 2 to edge 4 in a 50 ns run, where both spans end inside the run at slow and 85 C; at slow it reads 424.02 and 365.08 MHz for the clock at 0 and 85 C and 106.01 MHz for q1 at 0 C, against 424.0 and 106.006 from the 70 ns run, and the domain_phase bench reads 0.01605 as before (``signoff sim signoff/reatio.toml counter_clock --corner slow`` and ``domain_phase``, extracted CRO).
 
 The planted divide-by-two prescaler fault was first not caught. The phase spacing was measured by a post step of the counter_clock bench, and with the fault the four phases no longer come in order, so the post step stopped with "fewer than two full cycles with every phase in order" and took the bench's q1 frequency with it: the counter_clock row read no value instead of failing (CI run, ``signoff run signoff/reatio.toml``, faults). The spacing is now measured by a bench of its own, domain_phase, on the same deck, so the counter_clock row sees the doubled q1 frequency.
 
@@ -107,7 +123,9 @@ Simulation cost
 
 CPU time of one run of each bench, on this machine, one ngspice thread a run,
 with the rings extracted (``signoff sim signoff/reatio.toml BENCH --corner C``
-unless named otherwise). The CI run's total is in the README.
+unless named otherwise). Figures marked as loaded were taken while other
+simulations ran on the other cores, which slows a run by about a fifth. The
+CI run's total is in the README.
 
 .. list-table::
    :header-rows: 1
@@ -119,20 +137,20 @@ unless named otherwise). The CI run's total is in the README.
      - 15.3 min typical, 21.1 slow, 13.0 fast, 14.5 sf, 15.5 fs
      - five corners
    * - conversion, logic-current decks (at typical only)
-     - 11.5 min (four decks in turn)
+     - 7.0 min, four decks in turn (loaded)
      - one
    * - resolution
-     - 1.0 min typical, 2.1 slow (0 and 85 C)
+     - 0.85 min typical, 1.1 slow, each for 0 and 85 C (loaded)
      - five corners, and 16 samples at typical
    * - supply_rejection
      - 1.0 min typical
      - five corners
    * - startup, from the en pin
-     - 0.6 min a sample at slow
+     - 0.57 min a sample at slow
      - 16 samples at slow
-   * - counter_clock
-     - 1.4 min typical (0, 27 and 85 C)
-     - five corners, 16 samples at typical, and the prescaler fault at five corners
+   * - counter_clock and domain_phase
+     - 0.27 min a run at typical
+     - 41: counter_clock at five corners and two temperatures, domain_phase at five corners and 16 samples, and the prescaler fault at five corners and two temperatures
    * - power_down
      - 3.7 min fast
      - one
@@ -140,11 +158,45 @@ unless named otherwise). The CI run's total is in the README.
      - 1.0 min fast
      - one
    * - startup of the drawn core (``signoff/oscillators.toml``)
-     - about 0.7 min a sample at slow
+     - 0.98 min a sample at slow (loaded)
      - 16 samples at slow
 
-Before the three changes above the whole conversion at typical did not finish
-within the bench's 45 minutes.
+CI time
+~~~~~~~
+
+CI first took 188.9 CPU minutes (the README gives the run), over the 180
+minutes that keep a machine of two cores within its 120 minutes. Four cuts
+brought it down, each with its saving:
+
+- The logic-current decks take four times their old maximum step (160 ps for
+  the domain and the counter, 200 ps for the sequencer and the reference
+  gates), which the step check below covers. The four decks went from 11.2 to
+  7.0 minutes (loaded), and ``signoff run signoff/reatio.toml`` with this cut
+  alone took 143.8 CPU minutes in 25.0 minutes of wall time.
+- The counter_clock deck measures eight compared-ring periods and two q1
+  periods in a 50 ns run in place of sixteen and three in 70 ns, 33 s in
+  place of 42 s for its two runs at typical. It runs 41 times in CI.
+- The ring benches estimated RRO1's period at 73 ns at typical with a factor
+  of 1.25 at ss, where the extracted ring runs at 80.2 ns and at 124.3 ns at
+  slow, 1.3 times the estimate's supply and temperature scaling. In the
+  drawn core's start-up bench the first RRO1 run of every sample therefore
+  ended with two steady rising edges, one short of the three that the bench
+  asks for, and RRO1 ran a second time, twice as long. With 80 ns and a
+  factor of 1.3 a sample takes 58.5 s in place of 106 s (loaded), and the
+  start-up figures do not move (2.326 ns for RRO1 in sample 0).
+- The compared ring in the ring benches takes a twelfth of its stage delay
+  at the corner, as the whole-circuit conversion does, in place of a fixed
+  5 ps. Its run at slow in the drawn core's start-up bench went from 21 s to
+  9.8 s; the frequency that the resolution bench prints at typical and 85 C
+  moves from 505.86 to 505.12 MHz, and c_per_lsb from 0.3316 to 0.3319.
+
+Two cuts were tried and left out. A maximum step of 1.5 and 2 times the
+conversion's (an eighth and a sixth of the stage delay,
+``REATIO_STEP_SCALE=1.5`` and ``2``) lowered the compared ring's frequency at
+typical by 0.13% and 0.28% and moved r2 by one and two counts, while halving
+the step at slow moves it by 0.09%, so the conversion keeps its step. A run of the
+counter_clock deck with no maximum step took 2.2 minutes in place of 20 s
+because most of its time points were rejected.
 
 Whole-circuit crossings
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,9 +239,10 @@ Step halving
 ------------
 
 Every deck takes its maximum step from the compared ring's stage delay: the
-conversion and the ring benches a twelfth of the stage delay estimated for
-their own corner (``benches/conversion.tcl``, ``benches/rings/ringsim.tcl``),
-the counter_clock deck 8 ps, under a twelfth of the shortest stage delay over
+conversion and the compared ring in the ring benches a twelfth of the stage
+delay estimated for their own corner (``benches/conversion.tcl``,
+``benches/rings/ringsim.tcl``), the reference rings in the ring benches
+100 ps, the counter_clock deck 8 ps, under a twelfth of the shortest stage delay over
 the corners (120 ps at ff, 1.32 V, 0 C). Decks in which no ring runs take the
 step that their own edges need. Each was run again at the slow corner with
 every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
@@ -206,10 +259,10 @@ every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
      - time_us; r1, r2; rro1_expected, rro2_expected; cro_mhz; core_ua
      - 3.5077 us; 843, 1156; 842.66, 1155.30; 423.62 MHz; 150.37 uA (21.1 CPU min)
      - 3.5077 us; 843, 1156; 843.42, 1156.35; 424.01 MHz; 150.51 uA (37.7 CPU min)
-   * - resolution
+   * - resolution (CRO 18.8 ps, references 100 ps)
      - c_per_lsb at 0 and 85 C; R2 at 0 C
-     - 0.2272, 0.2881; 1155.8
-     - 0.2271, 0.2882; 1156.2
+     - 0.2274, 0.2883; 1154.4
+     - 0.2271, 0.2883; 1155.8
    * - supply_rejection
      - r2_error_c; r2_supply_per_v
      - 4.216 C; 0.0694 /V
@@ -218,10 +271,10 @@ every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
      - clock_mhz and q1 MHz at 0 C; phase_error
      - 424.0, 106.006; 0.01605
      - 424.1, 106.027; 0.01607
-   * - startup
+   * - startup (CRO 18.8 ps, references 100 ps)
      - slowest_ns
-     - 6.782, 6.796 (two samples)
-     - 6.789, 6.803 (two samples)
+     - 6.814 (sample 0)
+     - 6.822 (sample 0)
    * - power_down (1 ns and 0.5 ns)
      - supply_ua; clk_driver_ua
      - 0.00319; 0.955
@@ -230,6 +283,17 @@ every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
      - parked_total_ua
      - 0.000206
      - 0.000206
+
+The logic-current decks run at typical only, so their steps were checked
+there: at a quarter of the step (40 ps for the domain and the counter, 50 ps
+for the sequencer and the reference gates, the steps that they took before)
+the domain read 40.62 uA against 40.25, the counter 28.68 against 28.52, the
+sequencer 15.75 against 15.85 and the gates 1.714 against 1.645 (scratch runs
+of ``benches/conversion/logic_current.tcl`` at a q1 of 141.58 MHz,
+``REATIO_STEP_SCALE=0.25``; the sequencer, counter and gate figures at the
+quarter step come from the decks before the domain deck's repair, which did
+not change them). The logic total moves by 0.8%; the four decks take 7.0 CPU minutes
+in place of 11.2.
 
 The supply_rejection figure is a difference of three R2 values over a slope,
 so it moves by 3% where R2 itself moves by 0.03%. The logic-current decks

@@ -216,9 +216,11 @@ Figures
 -------
 
 The current figures are for the synthesized netlists with wire loads on kit
-cells at typical, a q1 of 150 MHz, from ``tclsh
-benches/conversion/logic_current.tcl 150 FOLDER``; the conversion bench runs
-the same decks at the q1 that its whole-circuit run measured.
+cells at typical, at the q1 of 141.58 MHz that the whole-circuit conversion
+measured, from the conversion bench of ``signoff run signoff/reatio.toml``
+(relative tolerance 1e-3, maximum steps of 160 ps and 200 ps). You can run
+the decks alone with ``tclsh benches/conversion/logic_current.tcl MHZ
+FOLDER``.
 
 .. list-table::
    :header-rows: 1
@@ -236,21 +238,29 @@ the same decks at the q1 that its whole-circuit run measured.
      - RTL under d_cosim with the input loads (``make logic-cosim``)
      - r1 672, r2 624 against 672.00 and 624.00, done at 1.466 us
    * - one domain
-     - netlist on kit cells, relative tolerance 1e-3 (1e-4)
-     - 28.89 uA (28.49 uA)
+     - netlist on kit cells
+     - 40.25 uA
    * - shared counter
      - netlist on kit cells
-     - 30.39 uA (30.08 uA)
+     - 28.52 uA
    * - sequencer
      - netlist on kit cells
-     - 15.75 uA (15.46 uA)
+     - 15.85 uA
    * - reference gates
      - netlist on kit cells
-     - 1.71 uA (1.69 uA)
+     - 1.64 uA
    * - logic, four domains and the rest
      - netlist on kit cells
-     - 163.4 uA (161.5 uA), against the 200 uA budget
+     - 207.02 uA, against the plan's budget of 200 uA
 
-The four decks took 10.3 CPU minutes at a relative tolerance of 1e-3 and
-20.8 at 1e-4 (KLU). The conversion bench runs them at 1e-3; the figure moves
-by 1.2%, upward.
+The logic misses the plan's budget by 7 uA, while the supply_current row,
+441.3 uA against 600 uA, holds. The captures at the reference edges make a
+large part of a domain's current. An earlier version of the domain deck
+placed its reference edges at fixed times, and at this q1 one of them met a
+clock edge and was captured after the average ended, so the deck read
+27.70 uA for a domain, about 9 uA below the same deck at a q1 0.3% lower.
+``doc/design_notes.rst`` records the repair.
+
+At 1e-4 the four decks took twice the CPU time of the 1e-3 runs and read
+1.2% lower (measured at 150 MHz with the earlier domain deck). The conversion
+bench runs them at 1e-3.

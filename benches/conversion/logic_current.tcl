@@ -64,21 +64,24 @@ proc ::reatio::logic_current::deck {block q1_mhz header netlist} {
         reatio_domain {
             # Two short reference pulses take each window past its start
             # capture, so the average covers eight cycles of plain counting
-            # with one falling edge of each reference in them. The shared
-            # counter's bus is held low, as it is between captures.
+            # with one falling edge of each reference in them, two edges in
+            # eight cycles where a typical conversion has 2.0 (one RRO1 edge
+            # in 5.7 q1 periods, one RRO2 edge in 12.6). Every edge is placed
+            # in q1 periods, a quarter period after a clock edge, so that
+            # none meets a clock edge at any q1 and each is synchronized and
+            # captured inside the average. The shared counter's bus is held
+            # low, as it is between captures.
             set period $q1_period
-            set step 40e-12
+            set step 160e-12
             set start [expr {2.0 + 7 * $period}]
             set stop [expr {2.0 + 15 * $period}]
-            set rro1 [reference [expr {2.0 + 1.3 * $period}] [expr {2.0 + 2.4 * $period}] \
-                [expr {2.0 + 3.5 * $period}] 35.0 $stop]
-            set rro2 [reference [expr {2.0 + 1.6 * $period}] [expr {2.0 + 2.7 * $period}] \
-                [expr {2.0 + 3.8 * $period}] 65.0 $stop]
+            set rro1 [pwl [lmap cycles {1.3 2.4 3.5 8.25} {expr {2.0 + $cycles * $period}}]]
+            set rro2 [pwl [lmap cycles {1.6 2.7 3.8 10.25} {expr {2.0 + $cycles * $period}}]]
         }
         reatio_counter {
             # The average covers 32 cycles, one carry into the upper bits.
             set period $q1_period
-            set step 40e-12
+            set step 160e-12
             set start [expr {2.0 + 4 * $period}]
             set stop [expr {2.0 + 36 * $period}]
             set rro1 "0 0"
@@ -89,7 +92,7 @@ proc ::reatio::logic_current::deck {block q1_mhz header netlist} {
             # the average covers four cycles of it, one carry of the timer's
             # low bits among them.
             set period 20.0
-            set step 50e-12
+            set step 200e-12
             set start 82.0
             set stop 162.0
             set rro1 "0 0"
@@ -99,7 +102,7 @@ proc ::reatio::logic_current::deck {block q1_mhz header netlist} {
             # Both references run freely and the average covers one common
             # period of the two, 910 ns.
             set period 20.0
-            set step 50e-12
+            set step 200e-12
             set start 100.0
             set stop 1010.0
             set rro1 [pulses 31.0 35.0 $stop]
@@ -199,11 +202,6 @@ proc ::reatio::logic_current::train {first half stop} {
         lappend edges $time
     }
     return $edges
-}
-
-# PWL points of a reference: two edges, then half periods from edge 2
-proc ::reatio::logic_current::reference {first fall second half stop} {
-    return [pwl [concat [list $first $fall] [train $second $half $stop]]]
 }
 
 # PWL points of a reference that runs freely from its first rising edge

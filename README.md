@@ -49,7 +49,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 | startup, from the IP's en pin | 50 ns or less | 6.97 ns | slow, 16 samples | 6.67 to 6.97 ns | met, extracted rings |
 | startup, drawn core alone (oscillators) | 50 ns or less | 2.48 ns | slow, 16 samples | 2.20 to 2.48 ns | met, extracted core |
 | counter_clock | 250 MHz or less | 196.6 MHz | fast, 0 C | 91.3 to 196.6 MHz | met, extracted CRO |
-| supply_current | 600 uA or less | 391.2 uA | typical | core 234.3 uA (clock nets 46.6), logic 157.0 uA | met, extracted rings |
+| supply_current | 600 uA or less | 441.3 uA | typical | core 234.3 uA (clock nets 46.6), logic 207.0 uA | met, extracted rings |
 | power_down_current | 2 uA or less | 0.669 uA | fast | host clock driver 1.23 uA | met, extracted rings |
 | prescaler_parked (project row) | 0.6 uA or less | 0.222 uA | fast | after 20 us parked | met, extracted CRO |
 | domain_phase (project row) | 0.05 CRO period or less | 0.0161 | slow | 0.0120 to 0.0161 | met, extracted CRO |
@@ -66,7 +66,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 
 The codes of the fast conversions were r1 727 and r2 807 at typical, r1 843 and r2 1156 at slow, and r1 643 and r2 442 at fast. Both planted faults of the IP and the layout fault of the core are caught. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. The last CI run took 2144 s of wall time and 188.9 CPU minutes on 8 cores; the run before it, whose prescaler fault was not yet caught and so stopped early, took 2012 s and 172.1 CPU minutes.
 
-Some budgets of the plan are missed while the rows hold: R2 moves by +31% at ss and -26% at ff against a spread of 12%, and the CRO with its output buffer draws 84.5 uA at typical and 0 C against 80 uA. The block documents in `doc/` give the causes, `doc/design_review.rst` the review's cases and their runs, and `doc/design_notes.rst` the failures met on the way, the step-halving runs and the CPU time of each bench.
+Some budgets of the plan are missed while the rows hold: R2 moves by +31% at ss and -26% at ff against a spread of 12%, the CRO with its output buffer draws 84.5 uA at typical and 0 C against 80 uA, and the logic draws 207.0 uA against 200 uA. The block documents in `doc/` give the causes, `doc/design_review.rst` the review's cases and their runs, and `doc/design_notes.rst` the failures met on the way, the step-halving runs and the CPU time of each bench.
 
 ## Ports
 
