@@ -1,0 +1,409 @@
+# Reatio production calibration
+
+package provide reatio_calibration 1.0
+
+namespace eval ::reatio::calibration {
+    variable table_format reatio_calibration
+    variable codes_format reatio_codes
+    variable version 1
+
+    # Reach 20 C and 0.1 V past the calibrated points, so that a part slightly
+    # outside them still converts; a root beyond these limits is an error.
+    variable temperature_range {-20.0 105.0}
+    variable supply_range {0.98 1.42}
+
+    # Let the steps search past the limits. The first step solves at the
+    # middle supply, so its temperature can pass a limit that the settled one
+    # does not; only the settled estimate must lie inside the limits.
+    variable temperature_margin 25.0
+    variable supply_margin 0.1
+
+    # settling
+    variable temperature_tolerance 1e-4
+    variable supply_tolerance 1e-7
+    variable iteration_limit 50
+
+    # Treat supplies closer than 1 uV as one supply.
+    variable supply_resolution 1e-6
+}
+
+# read one finite number
+# Scan it as a decimal, since expr reads a leading zero as octal.
+proc ::reatio::calibration::number {what value} {
+    set pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $pattern $value] || abs([scan $value %g]) > 1.7976931348623157e308} {
+        error "$what is not a number: $value"
+    }
+    return [scan $value %g]
+}
+
+# fit the quadratic through three points
+# Returns {c0 c1 c2} of c0 + c1 x + c2 x^2.
+proc ::reatio::calibration::quadratic {xs ys} {
+    if {[llength $xs] != 3 || [llength $ys] != 3} {
+        error "a quadratic needs three points, got [llength $xs] positions and [llength $ys] values"
+    }
+    lassign {0.0 0.0 0.0} c0 c1 c2
+    foreach i {0 1 2} {
+        lassign [lreplace {0 1 2} $i $i] j k
+        set xi [lindex $xs $i]
+        set xj [lindex $xs $j]
+        set xk [lindex $xs $k]
+        set denominator [expr {($xi - $xj) * ($xi - $xk)}]
+        if {$denominator == 0} {
+            error "a quadratic needs three distinct points, $xi repeats"
+        }
+        set weight [expr {[lindex $ys $i] / $denominator}]
+        set c0 [expr {$c0 + $weight * $xj * $xk}]
+        set c1 [expr {$c1 - $weight * ($xj + $xk)}]
+        set c2 [expr {$c2 + $weight}]
+    }
+    return [list $c0 $c1 $c2]
+}
+
+# evaluate a quadratic
+proc ::reatio::calibration::polynomial {coefficients x} {
+    lassign $coefficients c0 c1 c2
+    expr {$c0 + $x * ($c1 + $x * $c2)}
+}
+
+# real roots of a quadratic inside a range
+proc ::reatio::calibration::roots_between {coefficients low high} {
+    lassign $coefficients c0 c1 c2
+    set roots {}
+    if {$c2 == 0} {
+        if {$c1 != 0} {
+            lappend roots [expr {-$c0 / $c1}]
+        }
+    } else {
+        set discriminant [expr {$c1 * $c1 - 4.0 * $c2 * $c0}]
+        if {$discriminant == 0} {
+            lappend roots [expr {-$c1 / (2.0 * $c2)}]
+        } elseif {$discriminant > 0} {
+            # Take the larger root by the usual formula and the smaller from the
+            # product of the roots; a near-linear quadratic would lose the small
+            # root to cancellation otherwise.
+            set sign [expr {$c1 < 0 ? -1.0 : 1.0}]
+            set q [expr {-0.5 * ($c1 + $sign * sqrt($discriminant))}]
+            lappend roots [expr {$q / $c2}] [expr {$c0 / $q}]
+        }
+    }
+    set inside {}
+    foreach root $roots {
+        if {$root >= $low && $root <= $high} {
+            lappend inside $root
+        }
+    }
+    return [lsort -real $inside]
+}
+
+# Lagrange weights of the three supplies
+proc ::reatio::calibration::supply_weights {supplies supply} {
+    set weights {}
+    foreach i {0 1 2} {
+        lassign [lreplace {0 1 2} $i $i] j k
+        set vi [lindex $supplies $i]
+        set vj [lindex $supplies $j]
+        set vk [lindex $supplies $k]
+        lappend weights [expr {($supply - $vj) * ($supply - $vk) / (($vi - $vj) * ($vi - $vk))}]
+    }
+    return $weights
+}
+
+# R1 or R2 at a temperature and supply
+proc ::reatio::calibration::value {table code temperature supply} {
+    if {$code ni {r1 r2}} {
+        error "code must be r1 or r2, not $code"
+    }
+    set total 0.0
+    foreach weight [supply_weights [dict get $table supplies] $supply] coefficients [dict get $table $code] {
+        set total [expr {$total + $weight * [polynomial $coefficients $temperature]}]
+    }
+    return $total
+}
+
+# temperature that gives r2 at a supply
+proc ::reatio::calibration::temperature_at {table r2 supply {margin 0.0}} {
+    variable temperature_range
+    lassign $temperature_range low high
+
+    # blend the supplies' quadratics
+    set blended {0.0 0.0 0.0}
+    foreach weight [supply_weights [dict get $table supplies] $supply] coefficients [dict get $table r2] {
+        foreach index {0 1 2} {
+            lset blended $index [expr {[lindex $blended $index] + $weight * [lindex $coefficients $index]}]
+        }
+    }
+    lset blended 0 [expr {[lindex $blended 0] - $r2}]
+
+    # keep the one root in range
+    set roots [roots_between $blended [expr {$low - $margin}] [expr {$high + $margin}]]
+    set where [format "r2 = %s at %.6f V" $r2 $supply]
+    if {[llength $roots] == 0} {
+        error "no temperature from $low to $high C gives $where"
+    }
+    if {[llength $roots] > 1} {
+        error [format "two temperatures, %.3f and %.3f C, give %s" {*}$roots $where]
+    }
+    return [lindex $roots 0]
+}
+
+# supply that gives r1 at a temperature
+proc ::reatio::calibration::supply_at {table r1 temperature {margin 0.0}} {
+    variable supply_range
+    lassign $supply_range low high
+
+    # Solve in the offset from the middle supply, where the quadratic in the
+    # supply is well conditioned.
+    set supplies [dict get $table supplies]
+    set middle [lindex $supplies 1]
+    set offsets [lmap supply $supplies {expr {$supply - $middle}}]
+    set values [lmap coefficients [dict get $table r1] {expr {[polynomial $coefficients $temperature] - $r1}}]
+    set roots [roots_between [quadratic $offsets $values] [expr {$low - $margin - $middle}] [expr {$high + $margin - $middle}]]
+
+    # keep the one root in range
+    set where [format "r1 = %s at %.4f C" $r1 $temperature]
+    if {[llength $roots] == 0} {
+        error "no supply from $low to $high V gives $where"
+    }
+    if {[llength $roots] > 1} {
+        error [format "two supplies, %.4f and %.4f V, give %s" {*}[lmap root $roots {expr {$root + $middle}}] $where]
+    }
+    return [expr {[lindex $roots 0] + $middle}]
+}
+
+# temperature and supply from a conversion's codes
+# Returns a dict of temperature_c, supply_v and iterations.
+proc ::reatio::calibration::estimate {table r1 r2} {
+    variable temperature_margin
+    variable supply_margin
+    variable temperature_tolerance
+    variable supply_tolerance
+    variable iteration_limit
+    set r1 [number r1 $r1]
+    set r2 [number r2 $r2]
+
+    # alternate the two solutions
+    set supply [lindex [dict get $table supplies] 1]
+    set temperature {}
+    for {set iteration 1} {$iteration <= $iteration_limit} {incr iteration} {
+        set next_temperature [temperature_at $table $r2 $supply $temperature_margin]
+        set next_supply [supply_at $table $r1 $next_temperature $supply_margin]
+        set settled 0
+        if {$temperature ne {}} {
+            set temperature_change [expr {abs($next_temperature - $temperature)}]
+            set supply_change [expr {abs($next_supply - $supply)}]
+            set settled [expr {$temperature_change < $temperature_tolerance && $supply_change < $supply_tolerance}]
+        }
+        set temperature $next_temperature
+        set supply $next_supply
+        if {$settled} {
+            # check the settled estimate against the limits
+            temperature_at $table $r2 $supply
+            supply_at $table $r1 $temperature
+            return [dict create temperature_c $temperature supply_v $supply iterations $iteration]
+        }
+    }
+    error [format "the estimate for r1 = %s and r2 = %s did not settle within %d iterations (last changes %.3g C and %.3g V)" \
+        $r1 $r2 $iteration_limit $temperature_change $supply_change]
+}
+
+# group points by supply
+# Each point is {temperature_c supply_v r1 r2}; returns {supply points ...} in rising supply.
+proc ::reatio::calibration::group_points {points} {
+    variable supply_resolution
+    if {[llength $points] != 9} {
+        error "[llength $points] points, expected 9"
+    }
+
+    # sort points into supplies
+    set groups {}
+    foreach point $points {
+        lassign $point temperature supply
+        set found 0
+        foreach {known members} $groups {
+            if {abs($supply - $known) < $supply_resolution} {
+                dict lappend groups $known $point
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            dict set groups $supply [list $point]
+        }
+    }
+
+    # check three temperatures a supply
+    if {[dict size $groups] != 3} {
+        error "[dict size $groups] supplies ([join [dict keys $groups] {, }] V), expected 3"
+    }
+    set sorted {}
+    foreach supply [lsort -real [dict keys $groups]] {
+        set members [dict get $groups $supply]
+        if {[llength $members] != 3} {
+            error "supply $supply V has [llength $members] points, expected 3"
+        }
+        set temperatures [lmap point $members {lindex $point 0}]
+        if {[llength [lsort -real -unique $temperatures]] != 3} {
+            error "supply $supply V repeats a temperature ([join $temperatures {, }] C)"
+        }
+        lappend sorted $supply $members
+    }
+    return $sorted
+}
+
+# fit a table to nine points
+proc ::reatio::calibration::fit {points} {
+    set supplies {}
+    set r1 {}
+    set r2 {}
+    foreach {supply members} [group_points $points] {
+        set temperatures [lmap point $members {lindex $point 0}]
+        lappend supplies $supply
+        lappend r1 [quadratic $temperatures [lmap point $members {lindex $point 2}]]
+        lappend r2 [quadratic $temperatures [lmap point $members {lindex $point 3}]]
+    }
+    return [dict create supplies $supplies r1 $r1 r2 $r2]
+}
+
+# read the numeric rows of a headed file
+# Returns {line values} for each row; blank lines and # comments are skipped.
+proc ::reatio::calibration::read_rows {path what format field_count} {
+    variable version
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    if {[catch {open $path r} channel]} {
+        error "$what $path cannot be opened: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # check the header
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header eq {}} {
+        error "$what $path has no header, expected \"$format $version\""
+    }
+    if {$header ne [list $format $version]} {
+        error "$what $path has header \"[join $header]\", expected \"$format $version\""
+    }
+
+    # read the rows
+    set rows {}
+    set line 1
+    foreach text [lrange $lines 1 end] {
+        incr line
+        set fields [regexp -all -inline {\S+} $text]
+        if {$fields eq {} || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[llength $fields] != $field_count} {
+            error "$what $path line $line has [llength $fields] fields, expected $field_count"
+        }
+        set values {}
+        foreach field $fields {
+            if {[catch {number field $field} value]} {
+                error "$what $path line $line holds a non-number: $field"
+            }
+            lappend values $value
+        }
+        lappend rows [list $line $values]
+    }
+    return $rows
+}
+
+# read a nine-point codes file
+# Returns points of {temperature_c supply_v r1 r2}.
+proc ::reatio::calibration::read_codes {path} {
+    variable codes_format
+    set points [lmap row [read_rows $path "codes file" $codes_format 4] {lindex $row 1}]
+    if {[catch {group_points $points} message]} {
+        error "codes file $path: $message"
+    }
+    return $points
+}
+
+# read a calibration table
+proc ::reatio::calibration::read_table {path} {
+    variable table_format
+    variable supply_resolution
+    set rows [read_rows $path "calibration table" $table_format 7]
+
+    # check the supplies
+    set seen {}
+    foreach row $rows {
+        lassign $row line values
+        set supply [lindex $values 0]
+        if {$supply <= 0} {
+            error "calibration table $path line $line has a supply of $supply V, not a positive one"
+        }
+        foreach {known known_line} $seen {
+            if {abs($supply - $known) < $supply_resolution} {
+                error "calibration table $path repeats supply $supply V on line $line (first on line $known_line)"
+            }
+        }
+        lappend seen $supply $line
+    }
+    if {[llength $rows] < 3} {
+        error "calibration table $path is missing a supply: it holds [llength $rows], expected 3"
+    }
+    if {[llength $rows] > 3} {
+        error "calibration table $path holds [llength $rows] supplies, expected 3"
+    }
+
+    # sort by supply
+    set supplies {}
+    set r1 {}
+    set r2 {}
+    foreach values [lsort -real -index 0 [lmap row $rows {lindex $row 1}]] {
+        lappend supplies [lindex $values 0]
+        lappend r1 [lrange $values 1 3]
+        lappend r2 [lrange $values 4 6]
+    }
+    return [dict create supplies $supplies r1 $r1 r2 $r2]
+}
+
+# write a calibration table
+# Tcl writes the shortest decimal that reads back as the same double, so the
+# table round-trips exactly.
+proc ::reatio::calibration::write_table {path table} {
+    variable table_format
+    variable version
+    set channel [open $path w]
+    puts $channel "$table_format $version"
+    puts $channel "# supply_v r1_c0 r1_c1 r1_c2 r2_c0 r2_c1 r2_c2"
+    foreach supply [dict get $table supplies] r1 [dict get $table r1] r2 [dict get $table r2] {
+        set fields [lmap value [list $supply {*}$r1 {*}$r2] {number "table value" $value}]
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
+# the largest error by magnitude
+# Takes {label error} pairs. Equal magnitudes go to the positive error, then to
+# the first label in sort order, so the order of the pairs never matters.
+proc ::reatio::calibration::worst {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no errors to pick the worst of"
+    }
+    set worst {}
+    foreach pair $pairs {
+        if {[catch {llength $pair} count] || $count != 2} {
+            error "not a label and an error: $pair"
+        }
+        lassign $pair label text
+        set value [number "error of $label" $text]
+        if {$worst ne {}} {
+            lassign $worst worst_label worst_text worst_value
+            set magnitude [expr {abs($value)}]
+            set worst_magnitude [expr {abs($worst_value)}]
+            if {$magnitude < $worst_magnitude
+                    || ($magnitude == $worst_magnitude && $value < $worst_value)
+                    || ($magnitude == $worst_magnitude && $value == $worst_value && [string compare $label $worst_label] >= 0)} {
+                continue
+            }
+        }
+        set worst [list $label $text $value]
+    }
+    return [lrange $worst 0 1]
+}

@@ -1,0 +1,264 @@
+Calibration
+===========
+
+The production calibration turns a conversion's raw codes r1 and r2 into a
+die temperature and a supply voltage. You measure each part at nine points,
+0, 42 and 85 C at each of 1.08, 1.2 and 1.32 V, fit a calibration table to
+them once, and then estimate temperature and supply from every conversion.
+The calibration works the same on fast and fine mode codes, but the codes of
+the two modes differ by the window length, so you keep one table for each
+part and mode. The code is in ``calibration/calibration.tcl``, namespace
+``::reatio::calibration`` (package ``reatio_calibration`` 1.0), and runs in
+plain Tcl 8.6.
+
+Fit
+---
+
+At each calibration supply :math:`V_i` the fit takes the quadratic in
+temperature through the three points of that supply, for R1 and for R2
+alike:
+
+.. math::
+
+   R_i(T) = c_{i0} + c_{i1} T + c_{i2} T^2, \qquad i = 1, 2, 3
+
+with T in degrees Celsius. Between supplies it interpolates the three
+quadratics in the supply with the Lagrange weights of the three calibration
+supplies:
+
+.. math::
+
+   R(T, V) = \sum_{i=1}^{3} L_i(V)\, R_i(T), \qquad
+   L_i(V) = \prod_{j \ne i} \frac{V - V_j}{V_i - V_j}
+
+The model passes exactly through the nine points, and it reproduces exactly
+any part whose codes are quadratic in T at every supply and quadratic in V at
+every temperature.
+
+Estimate
+--------
+
+The estimate alternates between the two codes, starting from the middle
+supply :math:`V^{(0)} = V_2`. Each iteration n solves two quadratics:
+
+.. math::
+
+   R_2\bigl(T^{(n)}, V^{(n-1)}\bigr) = r_2, \qquad
+   R_1\bigl(T^{(n)}, V^{(n)}\bigr) = r_1
+
+The first is a quadratic in T, since the weights :math:`L_i` are fixed at a
+given supply; the second is a quadratic in V, since each :math:`R_i` is fixed
+at a given temperature. The estimate has settled when
+
+.. math::
+
+   \bigl|T^{(n)} - T^{(n-1)}\bigr| < 10^{-4}\ \mathrm{C}
+   \quad\text{and}\quad
+   \bigl|V^{(n)} - V^{(n-1)}\bigr| < 10^{-7}\ \mathrm{V}
+
+within 50 iterations. The estimate accepts temperatures from -20 to 105 C and
+supplies from 0.98 to 1.42 V, which is 20 C and 0.1 V past the calibration
+points. Each step takes the one root of its quadratic within 25 C and 0.1 V
+past those limits, because the first step solves at the middle supply and can
+land past a limit that the settled estimate does not. The settled estimate
+must lie inside the limits. If a step finds no root or two roots, or the
+estimate does not settle, the estimate fails with an error and returns no
+value.
+
+The unit tests (``tclsh tests/all.tcl``) give these figures on synthetic parts
+whose R2 falls 0.45 %/C with a supply coefficient of 0.15 /V and whose R1
+moves 1.6 /V and 0.05 %/C:
+
+- On a part that is exactly quadratic in T and V, the estimate at 33 C and
+  1.30 V settles after 5 iterations on 33.000000 C and 1.30000000 V. The worst
+  error over six more points, three of them past the calibration points, is
+  7.5e-7 C and 2.1e-10 V.
+- On a part whose codes are exponential in T and V, the worst error over 48
+  points inside the calibrated range is 0.115 C and 0.26 mV. This is the
+  error of the quadratic model itself.
+
+Codes file
+----------
+
+The fit reads the nine calibration points from a plain-text codes file. The
+first line is the header ``reatio_codes 1``. Every further line holds one
+point as four numbers separated by white space, in any order of points.
+Blank lines and lines starting with ``#`` are skipped.
+
+.. list-table:: Codes file fields
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - Description
+   * - temperature_c
+     - C
+     - die temperature of the point
+   * - supply_v
+     - V
+     - core supply of the point
+   * - r1
+     - code
+     - R1 code, or a mean of several conversions
+   * - r2
+     - code
+     - R2 code, or a mean of several conversions
+
+The file must hold nine points at three supplies, with three different
+temperatures at each supply. Supplies within 1 uV of each other count as one
+supply.
+
+Calibration table
+-----------------
+
+The calibration table is plain text. The first line is the header
+``reatio_calibration 1``, where 1 is the format version. Every further line
+holds one calibration supply as seven numbers separated by white space, in
+any order of supplies. Blank lines and lines starting with ``#`` are skipped;
+the table that the fit writes has one comment line naming the fields.
+
+.. list-table:: Calibration table fields
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - Description
+   * - supply_v
+     - V
+     - calibration supply :math:`V_i`
+   * - r1_c0, r1_c1, r1_c2
+     - code, code/C, code/C²
+     - :math:`c_{i0}, c_{i1}, c_{i2}` of R1 at this supply
+   * - r2_c0, r2_c1, r2_c2
+     - code, code/C, code/C²
+     - :math:`c_{i0}, c_{i1}, c_{i2}` of R2 at this supply
+
+A table holds exactly three lines of three different positive supplies. The
+fit writes each number as the shortest decimal that reads back as the same
+value, so a table that you write and read again gives the same numbers.
+For example::
+
+   reatio_calibration 1
+   # supply_v r1_c0 r1_c1 r1_c2 r2_c0 r2_c1 r2_c2
+   1.08 640.0 0.25 -0.0005 880.0 -4.2 0.004
+   1.2 710.0 0.3 -0.0004 900.0 -4.1 0.0035
+   1.32 800.0 0.35 -0.0003 925.0 -4.0 0.003
+
+Tcl commands
+------------
+
+A table is a dict with the keys ``supplies`` (the three supplies in rising
+order), ``r1`` and ``r2`` (one list of c0, c1 and c2 for each supply).
+
+.. list-table:: Commands of ``::reatio::calibration``
+   :header-rows: 1
+
+   * - Command
+     - Returns
+   * - ``read_codes path``
+     - the nine points of a codes file, each a list of temperature_c, supply_v, r1 and r2
+   * - ``fit points``
+     - the table fitted to nine points
+   * - ``write_table path table``
+     - nothing; writes the table
+   * - ``read_table path``
+     - the table read from a file
+   * - ``value table code temperature supply``
+     - R1 (code ``r1``) or R2 (code ``r2``) of the model at a temperature and supply
+   * - ``estimate table r1 r2``
+     - a dict of ``temperature_c``, ``supply_v`` and ``iterations``
+   * - ``worst pairs``
+     - the pair of the largest absolute error from a list of label and error pairs
+
+``worst`` picks the same pair whatever the order of the list. Of two errors
+of equal magnitude it picks the positive one, and of two equal errors the one
+whose label sorts first. A bench can use it to print the worst error of a set
+of points.
+
+For example, fit a table, keep it, and estimate from one conversion::
+
+   source calibration/calibration.tcl
+   set table [::reatio::calibration::fit [::reatio::calibration::read_codes part.txt]]
+   ::reatio::calibration::write_table part_table.txt $table
+   set result [::reatio::calibration::estimate $table 760 700]
+   puts "[dict get $result temperature_c] C, [dict get $result supply_v] V"
+
+Command line
+------------
+
+``calibration/calibrate.tcl`` runs the fit and the estimate from the shell
+and reports each step as it runs. Fit a table to a codes file:
+
+.. code-block:: none
+
+   tclsh calibration/calibrate.tcl fit part.txt part_table.txt
+
+Estimate the temperature and supply of one conversion:
+
+.. code-block:: none
+
+   tclsh calibration/calibrate.tcl estimate part_table.txt 760 700
+
+The estimate ends with the lines ``temperature_c = X`` (four decimals) and
+``supply_v = Y`` (six decimals). On an error the command prints the message
+after ``calibrate:`` on standard error and exits with 1, and with a wrong
+command line it prints its usage and exits with 2.
+
+Error messages
+--------------
+
+Every message that concerns a file names it. In the list, ``...`` stands for
+``calibration table`` or ``codes file``, and a codes file expects the header
+``reatio_codes 1`` and four fields a line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Message
+     - Cause
+   * - ``no calibration table PATH``, ``no codes file PATH``
+     - The file does not exist.
+   * - ``... PATH cannot be opened: REASON``
+     - The file exists but cannot be read.
+   * - ``... PATH has no header, expected "reatio_calibration 1"``
+     - The file is empty or its first line is blank.
+   * - ``... PATH has header "H", expected "reatio_calibration 1"``
+     - The first line names another format or version, or is a data line.
+   * - ``... PATH line N has K fields, expected 7``
+     - A table line does not hold seven numbers (four in a codes file).
+   * - ``... PATH line N holds a non-number: F``
+     - A field is not a finite decimal number.
+   * - ``calibration table PATH is missing a supply: it holds 2, expected 3``
+     - The table has fewer than three supplies.
+   * - ``calibration table PATH holds 4 supplies, expected 3``
+     - The table has more than three supplies.
+   * - ``calibration table PATH repeats supply V V on line N (first on line M)``
+     - Two lines have the same supply.
+   * - ``calibration table PATH line N has a supply of V V, not a positive one``
+     - A supply is zero or negative.
+   * - ``codes file PATH: 8 points, expected 9``
+     - The codes file does not hold nine points.
+   * - ``codes file PATH: 4 supplies (...), expected 3``
+     - The points are not at three supplies.
+   * - ``codes file PATH: supply V V has 4 points, expected 3``
+     - A supply does not have three points.
+   * - ``codes file PATH: supply V V repeats a temperature (...)``
+     - A supply has two points at one temperature.
+   * - ``no temperature from -20.0 to 105.0 C gives r2 = X at V V``
+     - r2 is out of the range of the part.
+   * - ``no supply from 0.98 to 1.42 V gives r1 = X at T C``
+     - r1 is out of the range of the part.
+   * - ``two temperatures, T1 and T2 C, give r2 = X at V V``
+     - The R2 model turns over inside the search range, so r2 does not fix one temperature.
+   * - ``two supplies, V1 and V2 V, give r1 = X at T C``
+     - The R1 model turns over inside the search range.
+   * - ``the estimate for r1 = X and r2 = Y did not settle within 50 iterations (...)``
+     - The two estimates do not converge; the message gives the last changes.
+   * - ``r1 is not a number: X``
+     - A code is not a finite decimal number.
+   * - ``no errors to pick the worst of``
+     - ``worst`` got an empty list.
+   * - ``not a label and an error: P``, ``error of L is not a number: X``
+     - An element of the list given to ``worst`` is not a label and a number.
+   * - ``code must be r1 or r2, not C``
+     - ``value`` got another code name.

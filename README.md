@@ -104,6 +104,7 @@ It took 36 minutes of wall time (2144 s) and 189 CPU minutes on 8 cores in the l
 | rtl/ | conversion logic |
 | benches/ | ngspice decks and command benches |
 | scripts/ | measurement and netlist scripts |
+| calibration/ | nine-point production calibration in Tcl and its command |
 | layout/ | Magic Tcl script of the oscillator core, the project's own rule checks |
 | mk/ | make rules of the logic, layout and rule checks |
 | flow/ | synthesis script |
