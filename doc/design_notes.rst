@@ -263,7 +263,7 @@ every step halved (``REATIO_STEP_SCALE=0.5`` for the command benches, the
      - c_per_lsb at 0 and 85 C; R2 at 0 C
      - 0.2274, 0.2883; 1154.4
      - 0.2271, 0.2883; 1155.8
-   * - supply_rejection
+   * - supply_rejection (run with the compared ring's earlier fixed 5 ps step; CI now reads 4.186 C at the new step)
      - r2_error_c; r2_supply_per_v
      - 4.216 C; 0.0694 /V
      - 4.337 C; 0.0721 /V

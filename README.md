@@ -37,7 +37,7 @@ The wiring figures are the sums of the extracted wiring capacitors of each cell 
 
 ## Results
 
-Every figure below comes from the whole IP on transistors with the three rings drawn in Magic and extracted (wiring capacitance), every other block on its schematic with estimated wire loads, and the logic under d_cosim (Icarus inside ngspice) during the conversion and as its synthesized netlist on kit cells with Liberty wire loads for the current rows. The figures are those of the CI run, `signoff run` on both configurations called by `make test` in a clean clone; its verdicts were SIGNOFF PASS for the oscillator core and SIGNOFF OPEN for the IP. Worst is the worst value over the corners, temperatures and samples that the row names.
+Every figure below comes from the whole IP on transistors with the three rings drawn in Magic and extracted (wiring capacitance), every other block on its schematic with estimated wire loads, and the logic under d_cosim (Icarus inside ngspice) during the conversion and as its synthesized netlist on kit cells with Liberty wire loads for the current rows. The figures are those of the CI run of commit ae473c9 (`.ci/run` in a clean clone, which calls `make test` and so `signoff run` on both configurations); its verdicts were SIGNOFF PASS for the oscillator core and SIGNOFF OPEN for the IP. Worst is the worst value over the corners, temperatures and samples that the row names.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 | function_typical | 1 LSB or less | 0.553 LSB | typical | | met, extracted rings |
 | function | 1 LSB or less | 0.697 LSB | slow | 0.14 to 0.697 LSB | met, extracted rings |
 | resolution | 1.0 C/LSB or less | 0.399 C/LSB | fast, 85 C | 0.227 to 0.399 C/LSB | met, extracted rings |
-| resolution_mismatch | 1.0 C/LSB or less | 0.341 C/LSB | typical, 85 C, 16 samples | 0.237 to 0.341 C/LSB | met, extracted rings |
+| resolution_mismatch | 1.0 C/LSB or less | 0.341 C/LSB | typical, 85 C, 16 samples | 0.238 to 0.341 C/LSB | met, extracted rings |
 | startup, from the IP's en pin | 50 ns or less | 6.97 ns | slow, 16 samples | 6.67 to 6.97 ns | met, extracted rings |
 | startup, drawn core alone (oscillators) | 50 ns or less | 2.48 ns | slow, 16 samples | 2.20 to 2.48 ns | met, extracted core |
 | counter_clock | 250 MHz or less | 196.6 MHz | fast, 0 C | 91.3 to 196.6 MHz | met, extracted CRO |
@@ -56,7 +56,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 | domain_phase_mismatch (project row) | 0.05 CRO period or less | 0.0191 | typical, 16 samples | 0.0108 to 0.0191 | met, extracted CRO |
 | r2_fast (project row) | 420 or more | 442 | fast | | met, extracted rings |
 | reference_half_period (project row) | 4 q1 periods or more | 4.69 | fast | 4.69 to 6.33 | met, extracted rings |
-| supply_rejection (stretch) | under 5 C | 4.216 C | slow, 27 C | 1.63 to 4.22 C | met, extracted rings |
+| supply_rejection (stretch) | under 5 C | 4.186 C | slow, 27 C | 1.61 to 4.19 C | met, extracted rings |
 | logic_bench | 0 failures | 0 | RTL in Icarus | 21 cases | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | | met |
 | oscillator core DRC, LVS, extraction | 0 errors, match | 0, match | reatio_osc | 5263 um², 266.7 fF wiring | met, drawn core |
@@ -64,7 +64,7 @@ Every figure below comes from the whole IP on transistors with the three rings d
 | agreement, temperature_error, supply_error, fine_resolution (stretch) | | | | | not measured, the model is not built yet |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not measured, the flow is not built yet |
 
-The codes of the fast conversions were r1 727 and r2 807 at typical, r1 843 and r2 1156 at slow, and r1 643 and r2 442 at fast. Both planted faults of the IP and the layout fault of the core are caught. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. The last CI run took 2144 s of wall time and 188.9 CPU minutes on 8 cores; the run before it, whose prescaler fault was not yet caught and so stopped early, took 2012 s and 172.1 CPU minutes.
+The codes of the fast conversions were r1 727 and r2 807 at typical, r1 843 and r2 1156 at slow, and r1 643 and r2 442 at fast. Both planted faults of the IP and the layout fault of the core are caught. `signoff/pending` lists every row that is not met and every part that is not built, with its reason. The last CI run took 1718 s of wall time and 159.0 CPU minutes on 8 cores. The run before the cuts that `doc/design_notes.rst` lists under CI time took 2144 s and 188.9 CPU minutes.
 
 Some budgets of the plan are missed while the rows hold: R2 moves by +31% at ss and -26% at ff against a spread of 12%, the CRO with its output buffer draws 84.5 uA at typical and 0 C against 80 uA, and the logic draws 207.0 uA against 200 uA. The block documents in `doc/` give the causes, `doc/design_review.rst` the review's cases and their runs, and `doc/design_notes.rst` the failures met on the way, the step-halving runs and the CPU time of each bench.
 
@@ -93,7 +93,7 @@ Build everything from source, run the unit tests and the project's layout rule c
 
     make test
 
-It took 36 minutes of wall time (2144 s) and 189 CPU minutes on 8 cores in the last CI run, one job a core, which is over the 180 CPU minutes that a 2-core machine allows within 120 minutes (`signoff/pending`). `.ci/run` installs the Debian packages that these use, checks the tools, calls `make test` from an empty HOME and prints the core count, the wall time and the CPU time.
+It took 29 minutes of wall time (1718 s) and 159.0 CPU minutes on 8 cores in the last CI run, one job a core, under the 180 CPU minutes that a 2-core machine allows within 120 minutes. `.ci/run` installs the Debian packages that these use, checks the tools, calls `make test` from an empty HOME and prints the core count, the wall time and the CPU time.
 
 ## Layout of the repository
 
