@@ -137,7 +137,7 @@ The first circuit that converted at every corner was read again (netlists, bench
    * - C4
      - The logic-current netlist had no interconnect capacitance, and its clock drivers sat on an unmetered source.
      - ``scripts/vlog2spice.tcl`` adds one capacitor a net from the kit Liberty's wire-load table, by fan-out. The whole-circuit run meters the charge of the four domain clock nets as ``clock_nets_ua``, and the logic-current decks drive their clock pins from copies of the core's driver on a bench source, so nothing is counted twice. The logic was restructured to cut its current (``doc/logic.rst``).
-     - Row supply_current (bench conversion at typical). At typical the whole-circuit run draws 234.3 uA on vdd, of which 46.6 uA is the charge of the four domain clock nets, and the logic 207.0 uA at the measured q1 of 141.58 MHz (``benches/conversion/logic_current.tcl`` inside the conversion bench of ``signoff run signoff/reatio.toml``), 441.3 uA in all against the 600 uA row and its 540 uA margin.
+     - Row supply_current (bench conversion at typical). At typical the whole-circuit run draws 234.3 uA on vdd, of which 46.6 uA is the charge of the four domain clock nets, and the logic 207.0 uA at the measured q1 of 141.58 MHz (``benches/conversion/logic_current.tcl`` inside the conversion bench of ``signoff run signoff/reatio.toml``, CI run of commit ae473c9), 441.3 uA in all against the 600 uA row and its 540 uA margin.
    * - C5
      - The RRO2 bias diode's footer carried five cell currents through the width of one cell's footer.
      - The footer has five 1 um fingers, the mirror ratio. R2's process spread at 1.2 V and 27 C (bench resolution, schematic) was +33.4% at ss and -26.4% at ff before, and +33.2% and -26.3% after. The mirror was not the cause of the spread (``doc/design_notes.rst``).

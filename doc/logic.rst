@@ -217,8 +217,9 @@ Figures
 
 The current figures are for the synthesized netlists with wire loads on kit
 cells at typical, at the q1 of 141.58 MHz that the whole-circuit conversion
-measured, from the conversion bench of ``signoff run signoff/reatio.toml``
-(relative tolerance 1e-3, maximum steps of 160 ps and 200 ps). You can run
+measured, from the conversion bench in the CI run of commit ae473c9
+(``signoff run signoff/reatio.toml``, relative tolerance 1e-3, maximum steps
+of 160 ps and 200 ps). You can run
 the decks alone with ``tclsh benches/conversion/logic_current.tcl MHZ
 FOLDER``.
 

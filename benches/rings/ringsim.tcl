@@ -10,13 +10,13 @@ namespace eval ringsim {
     # next stage, maximum step, run length and typical period of each ring
     # The compared ring drives the prescaler's clock root, each reference the
     # clock gate at the logic's input, both with the run from the core.
-    # Each reference keeps its own step, checked by halving. The compared ring,
-    # with step 0, takes a twelfth of its stage delay at the corner, as the
-    # whole-circuit conversion does. A run lasts a number of the corner's
+    # Each reference keeps its own step, checked by halving. The compared ring's
+    # step, stage, is a twelfth of its stage delay at the corner, as in the
+    # whole-circuit conversion. A run lasts a number of the corner's
     # estimated periods, the typical period scaled by process, supply and temperature, and
     # is run again twice as long when that gives too few edges.
     variable rings {
-        cro  {load {xload out load_supply load_out load_supply 0 reatio_clkroot} step 0 periods 12 period 1.7e-9 supply -1.3 temp 0.002
+        cro  {load {xload out load_supply load_out load_supply 0 reatio_clkroot} step stage periods 12 period 1.7e-9 supply -1.3 temp 0.002
               process {tt 1.0 ss 1.2 ff 0.85 sf 1.0 fs 1.0}}
         rro1 {load {xload load_out out load_supply load_supply 0 sg13g2_lgcp_1} step 100e-12 periods 3.4 period 80e-9 supply -1.9 temp 0.002
               process {tt 1.0 ss 1.3 ff 0.85 sf 1.0 fs 1.0}}
@@ -76,7 +76,7 @@ proc ringsim::write_deck {setup ring vdd temp tag {stretch 1.0}} {
     variable step_scale
     set settings [dict get $rings $ring]
     set step [dict get $settings step]
-    if {$step == 0} {
+    if {$step eq "stage"} {
         set step [expr {[estimate $ring $vdd $temp] / 10.0 / 12.0}]
     }
     set step [format %.4gp [expr {1e12 * $step_scale * $step}]]
